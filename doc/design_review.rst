@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. They worked concrete cases by hand and simulated
+nothing. A second reading of the plan added the cases in the second table.
+Each row gives the failing case, its severity, the fix and the test or run
+that covers it. Where that test or run is not built yet, the row says so and
+the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Keeping or clearing bits from the MSB down truncates, so a trimmed
+       threshold sits up to a whole step on one side of its target. Fine-slice
+       errors are also divided by G. The gate-referred budget summed to 4.5 mV
+       against 3.8 mV.
+     - high
+     - A half-step unit in each trim bank, switched in by cal, lowers the
+       threshold by half a step during the search so that it rounds. Every
+       budget line is input-referred.
+     - threshold_error with search.mean_error_mv (search bench, not built
+       yet); the logic's Icarus test checks the rounded codes with
+       behavioural comparators.
+   * - 2
+     - A kT/C-sized cdac of about 100 fF a side left 21 fF for seven fine
+       input pairs, so the residue gain G was about 0.5, not 0.75.
+     - high
+     - Cdac unit of 45 fF with the fine gates counted, G of about 0.78. The
+       1.1 pF a side is carried into the input time constant and the ladder
+       settling.
+     - converter.residue_gain (converter bench); static_levels.
+   * - 3
+     - Trim shift, Cbi threshold and trim step scale with the input pair's
+       I/gm, which a resistor-fed diode lets vary about 2 times from slow to
+       fast. The fine end slices kept about 21 mV of range against 27 mV of
+       need.
+     - high
+     - Moderate-inversion input pair, vcm from a replica diode fed through
+       rsil, I/gm fast-to-slow ratio of 1.8 at most, bank sized for 40 mV at
+       the slow corner with the largest Cbi and a 2.1 mV step at the fast
+       corner.
+     - trim_range and trim_step at every corner, trim.range_cbi_mv (trim
+       bench).
+   * - 4
+     - The 250 uA ladder current crosses the end switches, so every tap pair
+       shrinks by 0.19 mV per ohm at the +-300 mV targets. Two 10 ohm
+       switches used all of the 3.8 mV.
+     - high
+     - End switches of 2 ohm or less in total at the slow corner, driven 0.4
+       to 0.5 V beyond off so that standby stays in the nA range.
+     - settle.switch_drop_mv (settle bench); ladder_standby; threshold_error.
+   * - 5
+     - The calibration bus was recharged every cycle through the ladder and
+       mux. A 1.6 ns track window left 1.5 to 4 mV of error that conversion
+       does not have.
+     - high
+     - The search raises skip on every cycle whose conversion it discards,
+       and clkgen then holds the track switches closed, so each judged sample
+       tracks for about 6.6 ns.
+     - settle_error (settle bench, through a search sequence with skip);
+       threshold_error.
+   * - 6
+     - Cdac units driven straight from the latched coarse outputs kept their
+       reference through reset and track, and unit 8 never sampled the
+       input. Codes 36 to 39 went missing.
+     - high
+     - Reference switches act only while cnv is high, break before make
+       against trk, and all eight units sample the input.
+     - static_levels and missing_codes (converter bench).
+   * - 7
+     - A CMOS sampling switch passing 0.4 to 0.8 V at 1.08 V and -40 C is
+       weakest near 0.6 V. A tracking-delay swing of 125 ps gives a third
+       harmonic that alone leaves 32.7 dB.
+     - high
+     - Switch on-resistance swing of 100 ohm a side at most over the input
+       range at the slow corner, and the measured delay curve goes into the
+       model.
+     - sndr with sndr.track_delay_swing_ps (model and sndr bench, not built
+       yet).
+   * - 8
+     - With the fine strobe on the falling edge, 45% duty fired the fine
+       comparators before the residue settled, and 55% duty with a fixed
+       reset cut decisions or the track window.
+     - medium
+     - Clock duty of 45 to 55% stated, residue settled by 2.2 ns at the slow
+       corner, comparators reset when all fine comparators are valid (done).
+     - A make target running the converter at 45% and 55% duty (not built
+       yet).
+   * - 9
+     - Fine comparator j + 1, untrimmed at code 32, sits about 9 mV above
+       j's input and flips in about 3% of searches, kicking the floating
+       cdac plates while j is marginal.
+     - medium
+     - Every fine comparator is parked at code 63, the highest threshold,
+       until its own search starts.
+     - The logic's Icarus test checks the parked codes; the converter bench
+       runs the search on the whole core.
+   * - 10
+     - One search sample on nearly the whole core took about 11 minutes, or
+       300 CPU-minutes in CI.
+     - medium
+     - One slow-corner cycle of adc6_core is timed first and every bench is
+       budgeted from it. The converter bench runs the search once and splits
+       the static levels into parallel runs.
+     - CI's wall time, recorded in the README with its run.
+   * - 11
+     - Fine comparators are trimmed only through segment 4, so cdac unit
+       mismatch stays in the other segments (about 0.35 mV sigma at
+       segments 0 and 7).
+     - medium
+     - A 1.0 mV budget line, held by static_levels and by the model's cdac
+       mismatch from block simulations.
+     - static_levels; sndr (not built yet).
+   * - 12
+     - With a constant vcm current, the overdrive rises about 24% from 27 to
+       125 C and moves the +-37.5 mV Cbi thresholds by about 7 mV against
+       3 mV.
+     - low
+     - The replica vcm through rsil of finding 3 (Ohhata et al., section
+       4.3: the common-mode voltage should track the threshold voltage with
+       temperature).
+     - threshold_drift, a stretch row (drift bench, not built yet).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - skip raised on the rising edge that it must suppress reaches clkgen
+       after sampling has begun, so either a conversion is cut short or the
+       wrong cycle is skipped.
+     - high
+     - The search drives skip from a register on the falling clkd edge, from
+       its fixed schedule, and clkgen latches it in a flip-flop on the rising
+       clk edge.
+     - The logic's Icarus test (skip announces every code or select change
+       half a cycle ahead); the converter bench's transistor search. The
+       routed delay of that path is not constrained yet, because the flow is
+       not built.
+   * - 2
+     - The cdac units first take the previous sample's latched coarse code
+       when cnv rises, and draw 20 to 40 fC of history-dependent charge from
+       the references as the coarse comparators fire, which moves coarse
+       thresholds by 3 to 6 mV.
+     - high
+     - Each cdac unit's reference switches need cnv and the valid output of
+       its own coarse comparator, so they stay open until that comparator has
+       decided. valid<7:1> are cdac ports.
+     - static_levels (converter bench). A short run that shows the
+       threshold against the previous code is not built yet.
+   * - 3
+     - The converter bench ran the full serial search, 64 levels and a sine
+       in one transient, about an hour a corner, so CI could not meet its
+       time.
+     - medium
+     - The search runs once on the whole core. The 64 levels then run in
+       parallel chunks on fresh cores loaded with the codes that this
+       search found, with the encoder in d_cosim.
+     - CI's wall time, recorded in the README.
