@@ -32,3 +32,12 @@ bench:
 
 clean:
 	rm -rf build
+
+# converter at the slow and fast corners, past CI's time budget
+converter-corners:
+	CONVERTER_ARGS=--corners $(SIGNOFF) sim signoff/adc6.toml converter --corner slow
+	CONVERTER_ARGS=--corners $(SIGNOFF) sim signoff/adc6.toml converter --corner fast
+
+# the core's own serial search of 182 cycles on transistors, then the sine and levels
+converter-full:
+	CONVERTER_ARGS=--full $(SIGNOFF) sim signoff/adc6.toml converter --corner typical

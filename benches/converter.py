@@ -26,7 +26,8 @@ RESET_RELEASE = 20e-9
 SEARCH_CYCLES = 200
 SINE_SAMPLES = 33
 SINE_PERIODS = 2
-LEVEL_CHUNKS = 4
+LEVEL_CHUNKS = 8
+SINE_CHUNKS = 4
 WARMUP_CYCLES = 2
 RTL = ["rtl/sar_trim.sv", "rtl/cal_search.sv", "rtl/encoder.sv", "rtl/adc6_logic.sv"]
 LEVELS_ABOVE = ["circuits/coarse_slice.spice", "circuits/fine_slice.spice", "circuits/adc6_core.spice"]
@@ -112,7 +113,7 @@ def kit_cells(folder, netlist):
     return path
 
 
-def preamble(env, title, folder):
+def preamble(env, title, folder, core=True):
     lines = [f"adc6 converter {title}", f".include {env['header']}", f".include {env['netlist']}"]
     lines += [f".include {kit_cells(folder, env['netlist'])}"]
     lines += [f".include {ROOT / path}" for path in LEVELS_ABOVE]
@@ -138,10 +139,10 @@ def preamble(env, title, folder):
         "xout y a vpwr 0 sg13g2_inv_1",
         ".ends drive",
         "",
-        "* core",
-        "xcore " + " ".join(core_ports()[:12]),
-        wrap(core_ports()[12:]) + " adc6_core",
-        "",
+    ]
+    if core:
+        lines += ["* core", "xcore " + " ".join(core_ports()[:12]), wrap(core_ports()[12:]) + " adc6_core", ""]
+    lines += [
         "* inputs through 100 ohm a side",
         "rip ip vinp 100",
         "rin in vinn 100",
@@ -218,6 +219,98 @@ def measured(log, name):
     fail(f"measure {name} is missing from the log")
 
 
+def tap_pair(n):
+    """Ladder taps that carry comparator n's ideal threshold (n = 0..6 coarse, 7..13 fine)."""
+    if n < 7:
+        step = 8 * (n + 1 - 4)
+        return f"t{32 + step}", f"t{32 - step}"
+    j = n - 6
+    return f"t{32 + j}", f"t{32 - j}"
+
+
+def search_stage(env, folder):
+    """Fourteen sar_trim units on transistor copies of the slices, side by side.
+
+    Each comparator has its own sampler and bus on its own ladder tap pair, and each
+    fine comparator its own cdac, whose coarse inputs hold segment 4 as the trimmed
+    coarse bank does during the fine search. All fourteen searches run at once,
+    so the search takes 13 cycles instead of the core's 182.
+    """
+    vvp = compile_logic(folder, "search_cosim", ["rtl/sar_trim.sv", "benches/cosim/search_cosim.sv"])
+    cycles = 17
+    stop = RESET_RELEASE + cycles * PERIOD
+    lines = preamble(env, "search stage", folder, core=False)
+    lines += [
+        "vip ip 0 0.6",
+        "vin in 0 0.6",
+        "",
+        "* calibration mode throughout: cal high, ladder on",
+        "vcalsrc s_cal 0 0",
+        "xd_cal s_cal cal vpwr drive",
+        "xicb calb cal vpwr 0 sg13g2_inv_2",
+        "xlad refp refn cal calb t8 t16 t24 " + " ".join(f"t{t}" for t in range(25, 40)) + " t40 t48 t56 0 vpwr ladder",
+        "xvcm vcm vpwr 0 vcm",
+        "xclk clk skip done top topb trk trkb cnv cnvb clkc clkf clkd vpwr 0 clkgen",
+        "xdn0 dlo fv1 fv2 fv3 fv4 vpwr 0 sg13g2_and4_1",
+        "xdn1 dhi fv5 fv6 fv7 vpwr 0 sg13g2_and3_1",
+        "xdn2 done dlo dhi vpwr 0 sg13g2_and2_1",
+        "* coarse decisions of segment 4 for the fine slices' cdacs; valid follows the coarse strobe",
+        "xvk vk clkc vpwr 0 sg13g2_buf_1",
+        "",
+    ]
+    for n in range(14):
+        high, low = tap_pair(n)
+        lines.append(f"xs{n} vinp vinn {high} {low} cal bus{n}p bus{n}n vpwr 0 sampler")
+        if n < 7:
+            i = n + 1
+            trims = " ".join(f"tc{i}_{b}" for b in range(5, -1, -1))
+            lines.append(f"xc{i} bus{n}p bus{n}n refp refn vcm top topb trk trkb cnv cnvb clkc cal co{i} cn{i} cv{i} "
+                         f"{trims} vpwr 0 coarse_slice i={i}")
+        else:
+            j = n - 6
+            trims = " ".join(f"tf{j}_{b}" for b in range(5, -1, -1))
+            fired = " ".join("vpwr" if i <= 4 else "0" for i in range(7, 0, -1))
+            clear = " ".join("0" if i <= 4 else "vpwr" for i in range(7, 0, -1))
+            lines.append(f"xcd{j} bus{n}p bus{n}n refp refn vcm top topb trk trkb cnv cnvb {fired} {clear} "
+                         f"{' '.join(['vk'] * 7)} res{j}p res{j}n vpwr 0 cdac")
+            lines.append(f"xf{j} res{j}p res{j}n clkf cal fo{j} fn{j} fv{j} {trims} vpwr 0 fine_slice j={j}")
+    inputs, bridged = bridges_in(f"pwl(0 0 {RESET_RELEASE - 25e-12:.6g} 0 {RESET_RELEASE + 25e-12:.6g} {{vdd}})")
+    lines += inputs
+    driven = trim_nets() + ["skip"]
+    observed = ["search_done"]
+    lines += ["asearch [" + " ".join(bridged) + "]", "+ [" + " ".join("q_" + n for n in driven + observed) + "] null search_model",
+              f'.model search_model d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p']
+    lines += bridges_out(driven, observed)
+    finals = "\n".join(f"meas tran final_{net} find v({net}) at={stop - 0.5 * PERIOD:.6g}" for net in trim_nets())
+    lines += [
+        "",
+        ".control",
+        "save " + " ".join(trim_nets() + ["search_done", "clk"]),
+        f"tran 50p {stop:.6g} 0 500p",
+        finals,
+        "meas tran done_at when v(search_done)={vdd/2} rise=1",
+        ".endc",
+        ".end",
+    ]
+    text = "\n".join(lines).replace("{vdd/2}", f"{env['vdd'] / 2:.6g}") + "\n"
+    log = run_deck(folder, "search", text)
+    measured(log, "done_at")
+    return read_codes(env, log)
+
+
+def read_codes(env, log):
+    codes = []
+    for n in range(14):
+        code = 0
+        for bit in range(6):
+            volts = measured(log, f"final_{trim_nets()[6 * n + bit]}")
+            if 0.3 * env["vdd"] < volts < 0.7 * env["vdd"]:
+                fail(f"trim line {trim_nets()[6 * n + bit]} sits at {volts:.3f} V")
+            code |= (volts > env["vdd"] / 2) << bit
+        codes.append(code)
+    return codes
+
+
 def search_and_sine(env, folder, with_sine):
     """The power-up search on the whole core, then (optionally) the sine."""
     vvp = compile_logic(folder, "adc6_logic_cosim",
@@ -259,15 +352,7 @@ def search_and_sine(env, folder, with_sine):
     ]
     text = "\n".join(lines).replace("{vdd/2}", f"{env['vdd'] / 2:.6g}") + "\n"
     log = run_deck(folder, "search", text)
-    codes = []
-    for n in range(14):
-        code = 0
-        for bit in range(6):
-            volts = measured(log, f"final_{trim_nets()[6 * n + bit]}")
-            if 0.3 * env["vdd"] < volts < 0.7 * env["vdd"]:
-                fail(f"trim line {trim_nets()[6 * n + bit]} sits at {volts:.3f} V")
-            code |= (volts > env["vdd"] / 2) << bit
-        codes.append(code)
+    codes = read_codes(env, log)
     done_at = measured(log, "done_at")
     cycles = math.ceil((done_at - RESET_RELEASE) / PERIOD)
     result = {"codes": codes, "cycles": cycles}
@@ -306,23 +391,11 @@ def sine_error(env, table, start, stop):
     return worst_code_error(inputs, codes)
 
 
-def levels_chunk(env, folder, codes, levels):
-    """Static levels on a core started from the search's codes."""
+def preset_run(env, folder, codes, title, sources, cycles):
+    """adc6_core from the search's codes, cal and skip low, encoder in d_cosim; returns its waves."""
     vvp = compile_logic(folder, "encoder_cosim", ["rtl/encoder.sv", "benches/cosim/encoder_cosim.sv"])
-    first = RESET_RELEASE + WARMUP_CYCLES * PERIOD
-    # each level is applied just after a sampling instant and held for one cycle
-    points = ["0 0"]
-    for index, code in enumerate(levels):
-        volts = code_centre(code)
-        at = first + index * PERIOD + 1.0e-9
-        points.append(f"{at - 50e-12:.6g} {points[-1].split()[1]}")
-        points.append(f"{at:.6g} {volts / 2:.6g}")
-    stop = first + (len(levels) + 3) * PERIOD
-    lines = preamble(env, "static levels", folder)
-    pwl_p = " ".join(f"{p.split()[0]} {0.6 + float(p.split()[1]):.6g}" for p in points)
-    pwl_n = " ".join(f"{p.split()[0]} {0.6 - float(p.split()[1]):.6g}" for p in points)
-    lines += [f"vip ip 0 pwl({pwl_p})", f"vin in 0 pwl({pwl_n})", ""]
-    lines += ["* trim codes found by this corner's search, cal low, skip low"]
+    stop = RESET_RELEASE + cycles * PERIOD
+    lines = preamble(env, title, folder) + sources + ["", "* trim codes found by this corner's search, cal low, skip low"]
     statics = {}
     for n, code in enumerate(codes):
         for bit in range(6):
@@ -344,21 +417,36 @@ def levels_chunk(env, folder, codes, levels):
         ".control",
         "save " + " ".join(saved),
         f"tran 50p {stop:.6g} 0 500p",
-        f"wrdata waves.txt " + " ".join(f"v({n})" for n in saved),
+        "wrdata waves.txt " + " ".join(f"v({n})" for n in saved),
         ".endc",
         ".end",
     ]
     text = "\n".join(lines).replace("{vdd/2}", f"{env['vdd'] / 2:.6g}") + "\n"
-    run_deck(folder, "levels", text)
-    table = read_wrdata(folder / "waves.txt", saved)
-    instants = sampling_instants(table, first, stop - 2 * PERIOD)
-    instants = [t for t in instants if t > first + 0.5 * PERIOD][:len(levels)]
+    run_deck(folder, "core", text)
+    return read_wrdata(folder / "waves.txt", saved)
+
+
+def levels_chunk(env, folder, codes, levels):
+    """Static levels at code centres, each applied after a sampling instant and held one cycle."""
+    first = RESET_RELEASE + WARMUP_CYCLES * PERIOD
+    # the first level is there from the start; each next one arrives 1.5 ns after a rising
+    # edge, once the top plates have sampled, and differs by one code, so the short track
+    # phase only has 12.5 mV to settle
+    points = [(0.0, code_centre(levels[0]))]
+    for index, code in enumerate(levels[1:], 1):
+        at = first + (index - 1) * PERIOD + 1.5e-9
+        points += [(at - 50e-12, points[-1][1]), (at, code_centre(code))]
+    sources = [f"vip ip 0 pwl({' '.join(f'{t:.6g} {0.6 + v / 2:.6g}' for t, v in points)})",
+               f"vin in 0 pwl({' '.join(f'{t:.6g} {0.6 - v / 2:.6g}' for t, v in points)})"]
+    table = preset_run(env, folder, codes, "static levels", sources, WARMUP_CYCLES + len(levels) + 3)
+    instants = [t for t in sampling_instants(table, first - 0.5 * PERIOD, table["time"][-1] - 2 * PERIOD)]
+    instants = instants[:len(levels)]
     if len(instants) != len(levels):
         fail(f"{len(instants)} samples for {len(levels)} levels in {folder.name}")
     got = codes_after(env, table, instants)
     strobes = rising_edges(table, "xcore.clkf", env["vdd"] / 2)
     residues = []
-    for instant, code in zip(instants, levels):
+    for instant in instants:
         vin = value_at(table, "vinp", instant) - value_at(table, "vinn", instant)
         strobe = [t for t in strobes if instant < t < instant + PERIOD]
         if not strobe:
@@ -369,29 +457,78 @@ def levels_chunk(env, folder, codes, levels):
     return [code_centre(code) for code in levels], got, residues
 
 
+def sine_chunk(env, folder, codes, first_sample, samples):
+    """Samples first_sample.. of a coherent full-scale sine near fs/16."""
+    frequency = SINE_PERIODS / (SINE_SAMPLES * PERIOD)
+    amplitude = 0.4 - 0.5 * 0.0125
+    start = RESET_RELEASE + WARMUP_CYCLES * PERIOD
+    phase = 360.0 * frequency * (first_sample * PERIOD - start)
+    sources = [f"vip ip 0 sin(0.6 {amplitude / 2:.6g} {frequency:.6g} 0 0 {phase:.6g})",
+               f"vin in 0 sin(0.6 {-amplitude / 2:.6g} {frequency:.6g} 0 0 {phase:.6g})"]
+    table = preset_run(env, folder, codes, "sine", sources, WARMUP_CYCLES + samples + 3)
+    instants = sampling_instants(table, start, table["time"][-1] - 2 * PERIOD)[:samples]
+    if len(instants) != samples:
+        fail(f"{len(instants)} sine samples for {samples} in {folder.name}")
+    inputs = [value_at(table, "vinp", t) - value_at(table, "vinn", t) for t in instants]
+    return inputs, codes_after(env, table, instants)
+
+
+def in_parallel(jobs):
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        return list(pool.map(lambda job: job(), jobs))
+
+
 def main():
     env = environment()
     folder = env["folder"]
+    arguments = sys.argv[1:] + os.environ.get("CONVERTER_ARGS", "").split()
+    full = "--full" in arguments
     typical = env["corner"] == "typical"
-    found = search_and_sine(env, folder / "search", with_sine=typical)
-    codes = found["codes"]
-    print("converter: trim codes " + " ".join(f"{name}={code}" for name, code in
+    if not typical and "--corners" not in arguments:
+        fail(f"not run at the {env['corner']} corner: at about a minute of CPU a core cycle the search and "
+             "64 levels take about an hour a corner, past CI's budget; make converter-corners runs it")
+    if full:
+        found = search_and_sine(env, folder / "search", with_sine=typical)
+        codes = found["codes"]
+        print(f"search_cycles = {found['cycles']}")
+    else:
+        codes = search_stage(env, folder / "search")
+    print("converter: trim codes " + " ".join(f"{name}:{code}" for name, code in
                                              zip([f"c{i}" for i in range(1, 8)] + [f"f{j}" for j in range(1, 8)], codes)))
-    chunks = [list(range(CODES))[k::LEVEL_CHUNKS] for k in range(LEVEL_CHUNKS)]
-    with ThreadPoolExecutor(LEVEL_CHUNKS) as pool:
-        results = list(pool.map(lambda item: levels_chunk(env, folder / f"levels{item[0]}", codes, item[1]),
-                                enumerate(chunks)))
+    jobs = []
+    for chunk in range(LEVEL_CHUNKS):
+        size = CODES // LEVEL_CHUNKS
+        levels = list(range(chunk * size, (chunk + 1) * size))
+        jobs.append(lambda chunk=chunk, levels=levels: levels_chunk(env, folder / f"levels{chunk}", codes, levels))
+    if typical and not full:
+        size = math.ceil(SINE_SAMPLES / SINE_CHUNKS)
+        for chunk in range(SINE_CHUNKS):
+            first = chunk * size
+            count = min(size, SINE_SAMPLES - first)
+            jobs.append(lambda chunk=chunk, first=first, count=count:
+                        sine_chunk(env, folder / f"sine{chunk}", codes, first, count))
+    results = in_parallel(jobs)
     inputs, got, residues = [], [], []
-    for chunk_inputs, chunk_codes, chunk_residues in results:
+    for chunk_inputs, chunk_codes, chunk_residues in results[:LEVEL_CHUNKS]:
         inputs += chunk_inputs
         got += chunk_codes
         residues += chunk_residues
     print("converter: static levels (code centre mV, code)")
     for vin, code in sorted(zip(inputs, got)):
         print(f"converter:   {1000 * vin:8.2f} {code:3d}")
-    print(f"search_cycles = {found['cycles']}")
+    if full and typical:
+        sine = found["sine"]
+    elif typical:
+        sine_inputs, sine_codes = [], []
+        for chunk_inputs, chunk_codes in results[LEVEL_CHUNKS:]:
+            sine_inputs += chunk_inputs
+            sine_codes += chunk_codes
+        print("converter: sine samples (vin mV, code, ideal)")
+        for vin, code in zip(sine_inputs, sine_codes):
+            print(f"converter:   {1000 * vin:8.2f} {code:3d} {ideal_code(vin):3d}")
+        sine = worst_code_error(sine_inputs, sine_codes)
     if typical:
-        print(f"sine_error_lsb = {found['sine']}")
+        print(f"sine_error_lsb = {sine}")
     print(f"static_error_lsb = {worst_code_error(inputs, got)}")
     print(f"missing_codes = {missing_codes(got)}")
     print(f"residue_gain = {residue_gain(residues):.4f}")

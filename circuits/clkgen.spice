@@ -10,8 +10,16 @@ xbd1 clkd clkd0 vdd vss sg13g2_buf_8
 * skip comes from a falling-edge register in the logic, so it is stable at this rising edge
 * and suppresses exactly the cycle that it was meant for
 xisk skipb skip vdd vss sg13g2_inv_1
-xidn doneb done vdd vss sg13g2_inv_1
 xff x xb clki skipb doneb vdd vss sg13g2_dfrbp_1
+
+* done clears the flag with a short pulse, not a level: the fine comparators stay
+* decided until clkf falls, and a held reset would swallow the next rising edge
+xdd0 dd0 done vdd vss sg13g2_inv_1
+xdd1 dd1 dd0 vdd vss sg13g2_inv_1
+xdd2 dd2 dd1 vdd vss sg13g2_inv_1
+xdd3 dd3 dd2 vdd vss sg13g2_inv_1
+xdd4 ddn dd3 vdd vss sg13g2_inv_1
+xdrs doneb done ddn vdd vss sg13g2_nand2_1
 
 * top plates open first: one gate after the flag
 xtp0 top0 x vdd vss sg13g2_inv_2

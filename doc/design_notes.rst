@@ -31,3 +31,124 @@ Bench nets named like corner parameters
    named ``{vdd}``, which nothing drove, and the core ran unpowered at about
    0.2 V.
    Fix: bench nets are named vpwr, refp and refn, never vdd, vrefp or vrefn.
+
+Switches in the mid-rail dead zone
+   Cause: at the slow corner (ss, 1.08 V, -40 C) both minimum-length devices
+   of a transmission gate sit at threshold near 0.55 V. A 10 um gate of each
+   measured 13 kOhm there, so the first sampler's calibration path (8 um
+   and 16 um) left 79.7 mV of settling error in the settle bench at slow and
+   2.0 mV at typical.
+   Fix: long nmos (l = 0.35 to 0.5 um, whose threshold is lower under the
+   halo implant) and pmos with their well on the signal side, in the
+   sampler, the track switches and the top-plate switches. The calibration
+   path became 100 um a device, and the settle bench gave 0.32 mV at slow
+   (``signoff sim signoff/adc6.toml settle --corner slow``, 2026-12-19).
+
+Cdac residue offset that grew with the coarse code
+   Cause: the cdac's top-plate switches (1 um and 2 um) left about 2 ns of
+   time constant on 0.45 pF of plate, so each residue kept part of the last
+   one. A cdac bench with fixed coarse decisions measured residue offsets of
+   -7.4, -1.0 and +5.8 mV at k = 0, 4 and 7, about 2.4 mV input-referred for
+   each coarse step.
+   Fix: top-plate switches of 16 um (long nmos, pmos well on vcm). The same
+   bench then gave a residue gain of 0.79 to 0.80 at every k, with offsets
+   of 1.2 mV or less.
+
+CI cannot hold the core's own serial search
+   Cause: with the comparators as designed (14 comparators of about 75 PSP
+   devices each, a 332-device refmux and a cdac of 182), one Newton
+   iteration of adc6_core costs about 24 ms and a converting cycle 40 to 70 s
+   of CPU. The core's 182-cycle search would take two to three hours a
+   corner.
+   Fix: in CI the converter bench runs the fourteen sar_trim units side by
+   side on transistor copies of the slices, each on its own ladder tap pair
+   and (fine) cdac, in 20 cycles, and then runs the sine and the 64 levels on
+   adc6_core in parallel chunks loaded with those codes. The core's own
+   serial search stays a make target (``make converter-full``), not yet run.
+   The search stage took 33 minutes of one core at typical on a loaded
+   machine.
+
+cmp: trim switches to vss conducted backwards
+   Cause: with NMOS bank switches to vss, the bank node pulled open bottom
+   plates about 0.5 V below vss, the switches turned on in reverse and the
+   31 to 32 step was almost zero.
+   Fix: PMOS switches to vdd, the P bank on the inverted code, so open plates
+   fall from vdd.
+
+cmp: hysteresis from the SR latch
+   Cause: a NAND SR latch straight on the latch nodes loaded them by its
+   stored state, 1.7 mV of hysteresis.
+   Fix: minimum inverters isolate the latch nodes, with a NOR latch behind.
+
+cmp: threshold moved with the length of reset
+   Cause: the tail node floated up through the pair during reset, so a
+   threshold after a 2 ns reset and one from the operating point differed by
+   7 mV at the extreme codes, which skipped cycles would have shown.
+   Fix: a keeper NMOS (0.15/1 um) on the tail; 2 ns and 7 ns resets then
+   differ by 0.2 to 0.3 mV.
+
+cmp: no operating point at the slow corner
+   Cause: open bottom plates floated at -40 C and gmin and source stepping
+   both failed.
+   Fix: a reset PMOS on every bottom node, gated by clk.
+
+cmp: carry steps twice the others
+   Cause: fixed-size resets and folded switches loaded the low bits
+   relatively more, so the 31 to 32 step reached 2.9 mV at fast.
+   Fix: every switch and reset is a 0.15 um unit with m equal to the bit
+   weight.
+
+cmp: slow decisions
+   Cause: the first sizing decided in 1.1 to 1.6 ns at slow, with a tail at
+   half the replica's scale.
+   Fix: tail matched to the vcm replica, pair widened to 50 um, valid taken
+   from the latch nodes. clk to valid is now 0.68 to 0.71 ns at slow and
+   1 mV, clk to outp up to 0.83 ns (0.89 ns in a fine slice), so outp
+   misses the plan's 0.8 ns.
+
+cmp: half step too small
+   Cause: a half-step made of two units in series gave 0.18 of a step,
+   because each code step moves one unit on both sides.
+   Fix: one full unit taken off the P side while cal is high, its twin kept
+   on the N side.
+
+vcm: common mode too low
+   Cause: a replica diode without a tail gave vcm of 0.3 to 0.5 V.
+   Fix: a tail replica in series, at the comparator's tail-to-pair ratio.
+   vcm is 0.663, 0.609 and 0.546 V at slow, typical and fast, and I/gm rises
+   1.43 times from slow to fast.
+
+cmp: trim range with the largest Cbi at slow
+   Cause: I/gm rises 1.43 times from slow to fast, so a bank large enough for
+   40 mV at slow with Cbi attached would step more than 2.1 mV at fast.
+   Result: 34.1 mV at slow with j = 7 (trim bench at slow, 2026-12-19),
+   against the plan's 40 mV design target; the specification's 35 mV row
+   is judged on the comparator alone and measured 43.0 mV there. Still open.
+
+Ladder of 1.6 kOhm settled too slowly
+   Cause: up to 400 ohm of tap resistance on about 2.5 pF of bus and load
+   left 1.6 mV at the judged sample at slow with a 200 ohm mux.
+   Fix: 64 segments of 12.5 ohm (800 ohm, 500 uA in calibration) and a mux
+   of 140 ohm at slow. The end switches were scaled to keep 0.1% of every
+   tap pair (0.82 ohm in all at slow). Standby then rose to 0.34 uA at fast,
+   above the 0.2 uA design target and under the 1 uA limit.
+
+Ladder standby above target
+   Cause: the devices that turn the 20 pF end-switch gates on are the ones
+   that leak when off, and the mux decoder adds its own leakage.
+   Fix: a long pull-up, a stacked pull-down, a shared header and footer in
+   the mux and en in every decoder gate.
+
+Settle bench artefact
+   Cause: a 460 um stand-in track switch injected enough charge to move the
+   taps by 20 mV.
+   Fix: the bench uses the real sampler and a 100 um stand-in of the slices'
+   track switch.
+
+clkgen swallowed every other conversion
+   Cause: at typical the fine comparators of the core decided 1.1 to 1.6 ns
+   after clkf (50 um pairs on a kicked residue), done arrived 0.4 ns before
+   the next rising edge, and the flag's reset, held by done until the fine
+   comparators reset, was still asserted at that edge. Every second cycle
+   converted.
+   Fix: done clears the flag with a pulse of five gate delays.

@@ -172,7 +172,11 @@ Second review
        in one transient, about an hour a corner, so CI could not meet its
        time.
      - medium
-     - The search runs once on the whole core. The 64 levels then run in
-       parallel chunks on fresh cores loaded with the codes that this
-       search found, with the encoder in d_cosim.
-     - CI's wall time, recorded in the README.
+     - In CI the fourteen sar_trim units run side by side on transistor
+       copies of the slices, each on its own ladder taps and (fine) cdac, in
+       17 cycles. The sine and the 64 levels then run on adc6_core in
+       parallel chunks loaded with those codes, with the encoder in d_cosim.
+       The core's own 182-cycle search is the make target converter-full.
+     - CI's wall time, recorded in the README. The converter at the slow and
+       fast corners and the full serial search are make targets with no
+       recorded run yet (signoff/pending).
