@@ -113,7 +113,7 @@ def kit_cells(folder, netlist):
     return path
 
 
-def preamble(env, title, folder, core=True):
+def preamble(env, title, folder, core=True, driver_supply="vpwr"):
     lines = [f"adc6 converter {title}", f".include {env['header']}", f".include {env['netlist']}"]
     lines += [f".include {kit_cells(folder, env['netlist'])}"]
     lines += [f".include {ROOT / path}" for path in LEVELS_ABOVE]
@@ -123,6 +123,7 @@ def preamble(env, title, folder, core=True):
         "* supplies, references through 5 ohm and 1 nH",
         "* bench nets avoid the names of the corner's parameters (vdd, vrefp, vrefn)",
         "vpwr vpwr 0 {vdd}",
+    ] + ([f"v{driver_supply} {driver_supply} 0 {{vdd}}"] if driver_supply != "vpwr" else []) + [
         "vrp rp0 0 {vrefp}",
         "lrp rp0 rp1 1n",
         "rrp rp1 refp 5",
@@ -136,7 +137,7 @@ def preamble(env, title, folder, core=True):
         "",
         "* the logic's outputs leave its bridges inverted and reach the core through one kit inverter each",
         ".subckt drive a y vpwr",
-        "xout y a vpwr 0 sg13g2_inv_1",
+        f"xout y a {driver_supply} 0 sg13g2_inv_1",
         ".ends drive",
         "",
     ]
@@ -391,11 +392,14 @@ def sine_error(env, table, start, stop):
     return worst_code_error(inputs, codes)
 
 
-def preset_run(env, folder, codes, title, sources, cycles):
-    """adc6_core from the search's codes, cal and skip low, encoder in d_cosim; returns its waves."""
+def preset_run(env, folder, codes, title, sources, cycles, currents=(), driver_supply="vpwr"):
+    """adc6_core from given codes, cal and skip low, encoder in d_cosim; returns its waves.
+
+    currents names sources whose currents are saved too, as columns of the same name.
+    """
     vvp = compile_logic(folder, "encoder_cosim", ["rtl/encoder.sv", "benches/cosim/encoder_cosim.sv"])
     stop = RESET_RELEASE + cycles * PERIOD
-    lines = preamble(env, title, folder) + sources + ["", "* trim codes found by this corner's search, cal low, skip low"]
+    lines = preamble(env, title, folder, driver_supply=driver_supply) + sources + ["", "* trim codes found by this corner's search, cal low, skip low"]
     statics = {}
     for n, code in enumerate(codes):
         for bit in range(6):
@@ -411,19 +415,19 @@ def preset_run(env, folder, codes, title, sources, cycles):
               f'.model encoder_model d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p']
     lines += bridges_out([], word)
     saved = ["clk", "vinp", "vinn", "xcore.top", "xcore.clkf", "xcore.resp", "xcore.resn"] + word
-    saved += [f"co{i}" for i in range(1, 8)]
+    saved += [f"co{i}" for i in range(1, 8)] + [f"fo{j}" for j in range(1, 8)]
     lines += [
         "",
         ".control",
-        "save " + " ".join(saved),
+        "save " + " ".join(saved + [f"{name}#branch" for name in currents]),
         f"tran 50p {stop:.6g} 0 500p",
-        "wrdata waves.txt " + " ".join(f"v({n})" for n in saved),
+        "wrdata waves.txt " + " ".join([f"v({n})" for n in saved] + [f"i({name})" for name in currents]),
         ".endc",
         ".end",
     ]
     text = "\n".join(lines).replace("{vdd/2}", f"{env['vdd'] / 2:.6g}") + "\n"
     run_deck(folder, "core", text)
-    return read_wrdata(folder / "waves.txt", saved)
+    return read_wrdata(folder / "waves.txt", saved + list(currents))
 
 
 def levels_chunk(env, folder, codes, levels):

@@ -2,14 +2,13 @@
 """Power bench: adc6_core converting a sine on transistors, plus the logic.
 
 The core runs with every trim code at 32, cal and skip low, and the encoder in
-d_cosim. Trim codes move only the bank capacitance of each comparator, which
+d_cosim (the converter bench's preset run). Trim codes move only the bank capacitance of each comparator, which
 is a small part of its load, so the analog power does not depend on them to
 first order. The logic is synthesised onto the kit's cells with yosys and its
 power comes from OpenSTA, with each comparator input toggling as often as it
 did in the transistor run.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import converter  # noqa: E402
 from measure.power import supply_power  # noqa: E402
-from measure.waves import MeasureError, read_wrdata, rising_edges  # noqa: E402
+from measure.waves import MeasureError, rising_edges  # noqa: E402
 
 CYCLES = 12
 SKIPPED = 4
@@ -28,57 +27,23 @@ LIBERTY = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p
 
 
 def analog(env, folder):
-    vvp = converter.compile_logic(folder, "encoder_cosim", ["rtl/encoder.sv", "benches/cosim/encoder_cosim.sv"])
     period = converter.PERIOD
-    stop = converter.RESET_RELEASE + CYCLES * period
-    frequency = 2 / (33 * period)
+    frequency = converter.SINE_PERIODS / (converter.SINE_SAMPLES * period)
     amplitude = 0.4 - 0.5 * 0.0125
-    lines = converter.preamble(env, "power", folder)
-    lines += [f"vip ip 0 sin(0.6 {amplitude / 2:.6g} {frequency:.6g})",
-              f"vin in 0 sin(0.6 {-amplitude / 2:.6g} {frequency:.6g})", ""]
-    statics = {net: (32 >> int(net.split("_")[1])) & 1 for net in converter.trim_nets()}
-    statics.update({"sel0": 0, "sel1": 0, "sel2": 0, "sel3": 0, "cal": 0, "skip": 0})
-    for net, value in statics.items():
-        lines.append(f"vs_{net} s_{net} 0 {0 if value else '{vdd}'}")
-        lines.append(f"xd_{net} s_{net} {net} vpwr drive")
-    inputs, bridged = converter.bridges_in(
-        f"pwl(0 0 {converter.RESET_RELEASE - 25e-12:.6g} 0 {converter.RESET_RELEASE + 25e-12:.6g} {{vdd}})")
-    lines += inputs
-    word = [f"d{b}" for b in range(6)]
-    lines += ["aencoder [" + " ".join(bridged) + "]", "+ [" + " ".join("q_" + n for n in word) + "] null encoder_model",
-              f'.model encoder_model d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p']
-    lines += converter.bridges_out([], word)
+    sources = [f"vip ip 0 sin(0.6 {amplitude / 2:.6g} {frequency:.6g})",
+               f"vin in 0 sin(0.6 {-amplitude / 2:.6g} {frequency:.6g})"]
+    # the kit inverters that stand for the logic's output stage get a supply of their own
+    table = converter.preset_run(env, folder, [32] * 14, "power", sources, CYCLES, currents=("vpwr", "vrp", "vrn"),
+                                 driver_supply="vlogic")
     comparators = [f"co{i}" for i in range(1, 8)] + [f"fo{j}" for j in range(1, 8)]
-    saved = ["vpwr#branch", "vrp#branch", "vrn#branch"] + comparators
-    lines += [
-        "",
-        "* the kit inverters that stand for the logic's output stage draw from vpwr too,",
-        "* so they get a supply of their own",
-        ".control",
-        "save " + " ".join(saved),
-        f"tran 50p {stop:.6g} 0 500p",
-        "wrdata waves.txt " + " ".join(f"v({n})" if "#" not in n else f"i({n.split('#')[0]})" for n in saved),
-        ".endc",
-        ".end",
-    ]
-    text = "\n".join(lines).replace("{vdd/2}", f"{env['vdd'] / 2:.6g}") + "\n"
-    text = separate_driver_supply(text)
-    converter.run_deck(folder, "power", text)
-    names = ["vpwr", "vrp", "vrn"] + comparators
-    table = read_wrdata(folder / "waves.txt", names)
     start = converter.RESET_RELEASE + SKIPPED * period
+    stop = converter.RESET_RELEASE + CYCLES * period
     watts = supply_power(table, {"vpwr": env["vdd"], "vrp": env["vrefp"], "vrn": env["vrefn"]}, start, stop)
     toggles = {}
     for name in comparators:
         up = [t for t in rising_edges(table, name, env["vdd"] / 2) if start <= t <= stop]
         toggles[name] = 2 * len(up) / ((stop - start) / period)
     return watts, toggles
-
-
-def separate_driver_supply(text):
-    """The stand-in drivers of the logic's outputs get their own supply, outside the core's power."""
-    text = text.replace(".subckt drive a y vpwr\nxout y a vpwr 0 sg13g2_inv_1", ".subckt drive a y vpwr\nxout y a vlogic 0 sg13g2_inv_1")
-    return text.replace("vpwr vpwr 0 {vdd}", "vpwr vpwr 0 {vdd}\nvlogic vlogic 0 {vdd}")
 
 
 def logic(folder, toggles):

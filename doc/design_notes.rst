@@ -7,9 +7,12 @@ which they were met. Figures name the run that produced them.
 Simulation rate
 ---------------
 
-The first measurement was the time of whole-core cycles. A core built with
-first-cut leaf blocks converted four cycles (21 ns) in 67 s of analysis at
-the typical corner (``.option method=gear reltol=1e-3``, one thread, 741
+One cycle of adc6_core at the slow corner, with the comparators as designed,
+took about 115 s of CPU: a run of 11 cycles (55 ns) of the core with the
+encoder in d_cosim used 1270 s of CPU at 94% of one core, on a machine
+shared with other runs (benches/converter.py levels run at slow,
+2026-12-19). Before that, a core built with first-cut leaf blocks converted
+four cycles (21 ns) in 67 s of analysis at the typical corner (``.option method=gear reltol=1e-3``, one thread, 741
 accepted time points, 12.7 ms of device evaluation per Newton iteration), so
 about 16 s a converting cycle. With ``reltol=1e-4`` the same clkgen run took
 twice as many iterations. The PSP devices dominate: matrix load took 93% of
@@ -152,3 +155,26 @@ clkgen swallowed every other conversion
    comparators reset, was still asserted at that edge. Every second cycle
    converted.
    Fix: done clears the flag with a pulse of five gate delays.
+
+The core does not convert at the slow corner
+   Cause: not yet found. In the slow-corner run above, top never rose again
+   after the first sample, so done never cleared the conversion flag and
+   the track phase never came back; clkf kept strobing the fine comparators
+   on every low clock phase. The likely causes are fine decisions slower
+   than the 2.5 ns low phase on the kicked residue, or a done pulse too
+   short for the flip-flop's reset at -40 C.
+   Status: open. static_levels and missing_codes stand in signoff/pending at
+   the slow and fast corners.
+
+Converter at typical: residue gain 0.28 (attempt 1 of conversion_typical)
+   Cause: the comparator's input pair grew to 50 um a device (6.5 um2 a
+   side) to reach 0.8 ns decisions and the trim range, so seven fine pairs
+   add several hundred fF to each cdac plate. The converter bench measured a
+   residue gain of 0.28 against the plan's 0.78, a worst sine code error of
+   6 LSB, a worst static error of 4 LSB and 35 missing codes
+   (``signoff sim signoff/adc6.toml converter --corner typical``,
+   2026-12-19). The coarse section lands near its transitions; the fine
+   section resolves about 4 codes a segment.
+   Next: shrink the input pair to about 1.2 um2 (the plan's 5 mV offset
+   budget), rescale the trim bank and Cbi for the smaller drain nodes, and
+   check G at least 0.75 with the converter bench's residue gain.

@@ -25,7 +25,44 @@ Calibration", sections 3 and 4.
 
 ## Results
 
-RESULTS
+Figures from `signoff sim signoff/adc6.toml BENCH --corner CORNER` in the work
+tree on 2026-12-19 (schematic, transistors), except where a row says
+otherwise. CI's own run prints every row again, and `signoff/pending` lists
+what is not met or not built.
+
+| Row | Limit | typical | slow | fast | Status |
+|---|---|---|---|---|---|
+| conversion_typical (sine, worst code error) | 1 LSB | 6 | | | missed (pending) |
+| static_levels (64 code centres) | 1 LSB | 4 | not run | not run | missed (pending) |
+| missing_codes | 0 | 35 | not run | not run | missed (pending) |
+| trim_range | 35 mV at least | 49.4 | 43.0 (a) | 54.6 (a) | met on the schematic |
+| trim_step | 2.5 mV at most | 1.84 | 1.62 (a) | 2.00 (a) | met on the schematic |
+| settle_error | 0.5 mV | 0.052 | 0.319 | 0.087 | met |
+| ladder_standby | 1 uA | 0.0085 | 0.0008 (a) | 0.338 (a) | met |
+| power | 4.5 mW | 4.24 | | | met |
+| calibration_cycles (logic bench) | 200 | 186 | | | met |
+| threshold_error, sndr, model_agreement, logic_bench, reset_test, flow rows | | | | | not built (pending) |
+
+(a) from the same deck run by ngspice directly with the kit's corner models
+while the block was designed (benches/trim.sp and benches/standby.sp,
+2026-12-19).
+
+Printed alongside: trim.range_cbi_mv 39.6 (typical) and 34.1 (slow, against
+the plan's 40 mV design target); settle.switch_drop_mv 0.26, 0.38 and 0.22;
+converter.residue_gain 0.28 (typical); power.analog_mw 2.36 and power.logic_mw
+1.88. The converter's trim codes at typical came from its search stage:
+coarse 12, 16, 23, 31, 40, 46, 50 and fine 29, 30, 31, 32, 34, 35, 36.
+
+One slow-corner cycle of adc6_core takes about 115 s of CPU, so the
+converter runs its search as fourteen sar_trim units side by side on
+transistor copies of the slices (17 cycles) and then converts on adc6_core
+in parallel chunks. The core's own 182-cycle search (`make converter-full`)
+and the converter at the slow and fast corners (`make converter-corners`)
+are past CI's budget and have no recorded run yet. The core does not yet
+convert at the slow corner, and at typical its residue gain of 0.28 leaves
+the fine section about half its codes (doc/design_notes.rst), so the
+converter rows are not met yet.
+
 
 ## Use
 
