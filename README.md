@@ -26,8 +26,10 @@ Calibration", sections 3 and 4.
 ## Results
 
 Figures from `signoff sim signoff/adc6.toml BENCH --corner CORNER` in the work
-tree on 2026-12-19 (schematic, transistors), except where a row says
-otherwise. CI's own run prints every row again, and `signoff/pending` lists
+tree at commit f2a0443 on 2026-12-19 (schematic, transistors); the slow and
+fast figures of trim, settle and standby are from `bash .ci/run` in a fresh
+clone of commit d53f6be on the same day, which printed the typical figures of
+those benches unchanged. CI's own run prints every row again, and `signoff/pending` lists
 what is not met or not built.
 
 | Row | Limit | typical | slow | fast | Status |
@@ -35,17 +37,13 @@ what is not met or not built.
 | conversion_typical (sine, worst code error) | 1 LSB | 6 | | | missed (pending) |
 | static_levels (64 code centres) | 1 LSB | 4 | not run | not run | missed (pending) |
 | missing_codes | 0 | 35 | not run | not run | missed (pending) |
-| trim_range | 35 mV at least | 49.4 | 43.0 (a) | 54.6 (a) | met on the schematic |
-| trim_step | 2.5 mV at most | 1.84 | 1.62 (a) | 2.00 (a) | met on the schematic |
+| trim_range | 35 mV at least | 49.4 | 43.0 | 54.6 | met on the schematic |
+| trim_step | 2.5 mV at most | 1.84 | 1.62 | 2.00 | met on the schematic |
 | settle_error | 0.5 mV | 0.052 | 0.319 | 0.087 | met |
-| ladder_standby | 1 uA | 0.0085 | 0.0008 (a) | 0.338 (a) | met |
+| ladder_standby | 1 uA | 0.0085 | 0.0008 | 0.338 | met |
 | power | 4.5 mW | 4.24 | | | met |
 | calibration_cycles (logic bench) | 200 | 186 | | | met |
 | threshold_error, sndr, model_agreement, logic_bench, reset_test, flow rows | | | | | not built (pending) |
-
-(a) from the same deck run by ngspice directly with the kit's corner models
-while the block was designed (benches/trim.sp and benches/standby.sp,
-2026-12-19).
 
 Printed alongside: trim.range_cbi_mv 39.6 (typical) and 34.1 (slow, against
 the plan's 40 mV design target); settle.switch_drop_mv 0.26, 0.38 and 0.22;
