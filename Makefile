@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff pending duty clean
+.PHONY: sim test pytest signoff pending bench clean converter-corners
 
 # main job: the whole converter at typical, with its code table
 sim:
@@ -37,7 +37,3 @@ clean:
 converter-corners:
 	CONVERTER_ARGS=--corners $(SIGNOFF) sim signoff/adc6.toml converter --corner slow
 	CONVERTER_ARGS=--corners $(SIGNOFF) sim signoff/adc6.toml converter --corner fast
-
-# the core's own serial search of 182 cycles on transistors, then the sine and levels
-converter-full:
-	CONVERTER_ARGS=--full $(SIGNOFF) sim signoff/adc6.toml converter --corner typical

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Whole-converter bench: adc6_core on transistors with the logic in d_cosim.
+"""Whole-converter bench: adc6 on transistors with its logic in d_cosim.
 
-The first run resets the core and lets its own search set the fourteen trim
-codes. At the typical corner the same run then converts a sine. The 64 static
-levels run afterwards in parallel chunks, each on a fresh core that starts from
-the codes that this corner's search found, with only the encoder in d_cosim.
+The trim codes come from the searches of this corner: each coarse comparator's
+in its own lean deck (benches/coarse_search.sp) and the fine comparators' in
+one deck of the whole fine section (benches/fine_search.sp), all in parallel.
+adc6_core (benches/core_run.sp) then converts the 64 static levels and, at the
+typical corner, a sine, in parallel chunks loaded with those codes.
 """
 
 import math
@@ -17,21 +18,26 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.adc import (CODES, code_centre, ideal_code, missing_codes, read_code,  # noqa: E402
-                         residue_gain, worst_code_error)
-from measure.waves import MeasureError, read_wrdata, rising_edges, value_at  # noqa: E402
+from measure.adc import (CODES, code_centre, ideal_code, logic_level, missing_codes, read_code,  # noqa: E402
+                         residue_gain, slope, worst_code_error)
+from measure.waves import MeasureError, falling_edges, read_wrdata, rising_edges, value_at  # noqa: E402
 
 PERIOD = 5e-9
-RESET_RELEASE = 20e-9
-SEARCH_CYCLES = 200
+RELEASE = 2.5e-9
+SEARCH_CYCLES = 13
 SINE_SAMPLES = 33
 SINE_PERIODS = 2
-LEVEL_CHUNKS = 8
-SINE_CHUNKS = 4
+LEVEL_CHUNKS = 4
+SINE_CHUNKS = 2
 WARMUP_CYCLES = 2
-RTL = ["rtl/sar_trim.sv", "rtl/cal_search.sv", "rtl/encoder.sv", "rtl/adc6_logic.sv"]
 LEVELS_ABOVE = ["circuits/coarse_slice.spice", "circuits/fine_slice.spice", "circuits/adc6_core.spice"]
-STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+DECKS = ["benches/coarse_search.sp", "benches/fine_search.sp", "benches/core_run.sp"]
+RTL = ["rtl/clock_gate.sv", "rtl/sar_trim.sv", "rtl/cal_search.sv", "rtl/encoder.sv", "rtl/adc6_logic.sv"]
+CORE_WAVES = ["clk", "vinp", "vinn", "busp", "busn", "top", "clkf", "resp", "resn"] + \
+    [f"d{b}" for b in range(6)] + [f"k{i}" for i in range(1, 8)] + [f"fo{j}" for j in range(1, 8)] + \
+    ["clkc", "gate4p", "gate4n", "i_vpwr", "i_vrp", "i_vrn"]
+FINE_WAVES = ["busp", "busn", "resp", "resn", "top", "clkf", "sel0", "sel1", "sel2", "sel3", "skip"]
+NAMES = [f"c{i}" for i in range(1, 8)] + [f"f{j}" for j in range(1, 8)]
 
 
 def fail(message):
@@ -54,50 +60,27 @@ def environment():
         fail(f"signoff environment incomplete: {error}")
 
 
-def trim_nets():
-    """Core trim ports, in d_cosim output order (comparator n, bit 0 first)."""
-    nets = []
-    for n in range(14):
-        prefix = f"tc{n + 1}" if n < 7 else f"tf{n - 6}"
-        nets.extend(f"{prefix}_{bit}" for bit in range(6))
-    return nets
-
-
-def core_ports():
-    words = ["vinp", "vinn", "refp", "refn", "clk", "clkd", "skip", "cal", "sel3", "sel2", "sel1", "sel0"]
-    words += [f"co{i}" for i in range(1, 8)] + [f"fo{j}" for j in range(1, 8)]
-    for prefix in ["tc", "tf"]:
-        for index in range(1, 8):
-            words += [f"{prefix}{index}_{bit}" for bit in range(5, -1, -1)]
-    return words + ["vpwr", "0"]
-
-
-def wrap(words, indent="+ ", width=10):
-    return "\n".join(indent + " ".join(words[k:k + width]) for k in range(0, len(words), width))
+def kit():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
 def kit_cells(folder, netlist):
-    """Kit cells that the levels above the leaves and this bench use, and the netlist lacks.
-
-    The netlist holds the leaf blocks with the kit cells that they use, so only the
-    rest is copied out of the kit's library into the run folder.
-    """
+    """Kit cells that the decks and the levels above the leaves use and the netlist lacks."""
     defined = set()
     for line in netlist.read_text().splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt":
             defined.add(words[1].lower())
-    used = {"sg13g2_inv_1"}
-    for path in LEVELS_ABOVE:
+    used = set()
+    for path in LEVELS_ABOVE + DECKS:
         for line in (ROOT / path).read_text().splitlines():
-            words = line.split()
-            if words and words[0].lower().startswith("x"):
-                last = [word for word in words if "=" not in word][-1].lower()
-                if last.startswith("sg13g2_"):
-                    used.add(last)
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0].lower().startswith("x") and words[-1].lower().startswith("sg13g2_"):
+                used.add(words[-1].lower())
     missing = sorted(used - defined)
     blocks, keep = [], False
-    for line in Path(STDCELLS).read_text().splitlines():
+    library = kit() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    for line in library.read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             keep = words[1].lower() in missing
@@ -113,97 +96,57 @@ def kit_cells(folder, netlist):
     return path
 
 
-def preamble(env, title, folder, core=True, driver_supply="vpwr"):
-    lines = [f"adc6 converter {title}", f".include {env['header']}", f".include {env['netlist']}"]
-    lines += [f".include {kit_cells(folder, env['netlist'])}"]
-    lines += [f".include {ROOT / path}" for path in LEVELS_ABOVE]
-    lines += [
-        ".option method=gear reltol=1e-3",
-        "",
-        "* supplies, references through 5 ohm and 1 nH",
-        "* bench nets avoid the names of the corner's parameters (vdd, vrefp, vrefn)",
-        "vpwr vpwr 0 {vdd}",
-    ] + ([f"v{driver_supply} {driver_supply} 0 {{vdd}}"] if driver_supply != "vpwr" else []) + [
-        "vrp rp0 0 {vrefp}",
-        "lrp rp0 rp1 1n",
-        "rrp rp1 refp 5",
-        "vrn rn0 0 {vrefn}",
-        "lrn rn0 rn1 1n",
-        "rrn rn1 refn 5",
-        "",
-        "* clock through 50 ohm, 50 ps edges, 50% duty",
-        f"vclk clks 0 pulse(0 {{vdd}} 0 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
-        "rclk clks clk 50",
-        "",
-        "* the logic's outputs leave its bridges inverted and reach the core through one kit inverter each",
-        ".subckt drive a y vpwr",
-        f"xout y a {driver_supply} 0 sg13g2_inv_1",
-        ".ends drive",
-        "",
-    ]
-    if core:
-        lines += ["* core", "xcore " + " ".join(core_ports()[:12]), wrap(core_ports()[12:]) + " adc6_core", ""]
-    lines += [
-        "* inputs through 100 ohm a side",
-        "rip ip vinp 100",
-        "rin in vinn 100",
-    ]
-    return lines
-
-
-def bridges_in(reset):
-    nets = ["clkd", "rst"] + [f"co{i}" for i in range(1, 8)] + [f"fo{j}" for j in range(1, 8)]
-    return [
-        f"vrst rst 0 {reset}",
-        "ainputs [" + " ".join(nets) + "]",
-        "+ [" + " ".join("q_" + net for net in nets) + "] input_bridge",
-        ".model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-    ], ["q_" + net for net in nets]
-
-
-def bridges_out(driven, observed):
-    """Inverting dac_bridges with set edges and a kit inverter onto each driven net.
-
-    Observed outputs (the code word, cal_done) only go to a plain bridge, for measurement.
-    """
-    lines = []
-    if driven:
-        lines += ["aoutputs [" + " ".join("q_" + name for name in driven) + "]",
-                  "+ [" + " ".join("b_" + name for name in driven) + "] output_bridge",
-                  ".model output_bridge dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=100p t_fall=100p"]
-        lines += [f"xd_{name} b_{name} {name} vpwr drive" for name in driven]
-    lines += ["aobserve [" + " ".join("q_" + name for name in observed) + "]",
-              "+ [" + " ".join(observed) + "] observe_bridge",
-              ".model observe_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p"]
-    return lines
-
-
-def run_deck(folder, name, text, timeout_minutes=90):
+def prepare(env, folder, stimulus):
+    """A run folder with setup.spice, stimulus.spice and .spiceinit for one deck."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + "".join(
-        f"osdi {osdi / model}\n" for model in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]))
+    includes = [env["header"], env["netlist"], env["kit_cells"]] + [ROOT / path for path in LEVELS_ABOVE]
+    (folder / "setup.spice").write_text(
+        "".join(f".include {path}\n" for path in includes)
+        + ".option method=gear reltol=1e-3 klu noopiter gminsteps=0 noinit\n")
+    (folder / "stimulus.spice").write_text("\n".join(stimulus) + "\n")
+    osdi = kit() / "libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        + f"set xtrtol={env['xtrtol']}\n"
+        + "".join(f"osdi {osdi / model}\n" for model in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]))
+
+
+def run_deck(folder, deck, timeout_minutes=60):
+    """Runs one deck in its folder; returns the log and the CPU seconds that ngspice used."""
+    log = folder / "run.log"
     with open(log, "w") as stream:
+        process = Timed(["ngspice", "-b", str(ROOT / deck)], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
         try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                  timeout=timeout_minutes * 60, env=os.environ | {"ROOT": str(ROOT)})
+            process.wait(timeout=timeout_minutes * 60)
         except subprocess.TimeoutExpired:
-            fail(f"{name} ran past {timeout_minutes} minutes")
+            process.kill()
+            fail(f"{folder.name} ran past {timeout_minutes} minutes")
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "simulation interrupted" in text or "Transient solution failed" in text:
+    if process.returncode != 0 or "simulation interrupted" in text or "Transient solution failed" in text:
         tail = "\n".join(text.splitlines()[-20:])
-        fail(f"{name} failed (exit {done.returncode}); log tail:\n{tail}")
-    return text
+        fail(f"{folder.name} failed (exit {process.returncode}); log tail:\n{tail}")
+    return text, process.cpu_seconds
 
 
-def compile_logic(folder, top, sources):
+class Timed(subprocess.Popen):
+    """Popen that keeps the CPU time of its finished child."""
+
+    cpu_seconds = None
+
+    def _try_wait(self, wait_flags):
+        pid, status, usage = os.wait4(self.pid, wait_flags)
+        if pid == self.pid:
+            self.cpu_seconds = usage.ru_utime + usage.ru_stime
+        return pid, status
+
+
+def compile_logic(folder, top, sources, parameters=()):
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{top}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(target)] + [str(ROOT / s) for s in sources],
-                          capture_output=True, text=True)
+    arguments = [f"-P{top}.{name}={value}" for name, value in parameters]
+    done = subprocess.run(["iverilog", "-g2012", "-s", top, *arguments, "-o", str(target)]
+                          + [str(ROOT / s) for s in sources], capture_output=True, text=True)
     if done.returncode != 0:
         fail(f"iverilog failed for {top}:\n{done.stderr}")
     return target
@@ -220,154 +163,75 @@ def measured(log, name):
     fail(f"measure {name} is missing from the log")
 
 
-def tap_pair(n):
-    """Ladder taps that carry comparator n's ideal threshold (n = 0..6 coarse, 7..13 fine)."""
-    if n < 7:
-        step = 8 * (n + 1 - 4)
-        return f"t{32 + step}", f"t{32 - step}"
-    j = n - 6
-    return f"t{32 + j}", f"t{32 - j}"
+def code_from_bits(log, names, vdd):
+    """A trim code from the final levels of its six lines, bit 0 first."""
+    code = 0
+    for bit, name in enumerate(names):
+        try:
+            code |= logic_level(measured(log, name), vdd) << bit
+        except MeasureError as error:
+            fail(f"trim line {name}: {error}")
+    return code
 
 
-def search_stage(env, folder):
-    """Fourteen sar_trim units on transistor copies of the slices, side by side.
+def run_length(cycles):
+    """Reset release and run length; the clock's rising edges lie at whole periods."""
+    stop = cycles * PERIOD
+    return [f".param release={RELEASE:.6g} tstop={stop:.6g} tread={stop - 0.5 * PERIOD:.6g}",
+            ".csparam tstop=tstop", ".csparam tread=tread"]
 
-    Each comparator has its own sampler and bus on its own ladder tap pair, and each
-    fine comparator its own cdac, whose coarse inputs hold segment 4 as the trimmed
-    coarse bank does during the fine search. All fourteen searches run at once,
-    so the search takes 13 cycles instead of the core's 182.
+
+def coarse_search(env, folder, index):
+    """Coarse comparator index (1..7) searched in its own lean deck."""
+    unit = index - 1
+    compile_logic(folder, "unit_search_cosim", RTL + ["benches/cosim/unit_search_cosim.sv"], [("UNIT", unit)])
+    (folder / "unit_search_cosim.vvp").rename(folder / "search.vvp")
+    cycles = 4 + SEARCH_CYCLES + 1
+    prepare(env, folder, [f".param slice={index}"] + run_length(cycles))
+    log, seconds = run_deck(folder, "benches/coarse_search.sp")
+    return code_from_bits(log, [f"code{b}" for b in range(6)], env["vdd"]), seconds, None
+
+
+def fine_search(env, folder):
+    """The seven fine comparators searched in sequence on the whole fine section."""
+    compile_logic(folder, "fine_search_cosim", RTL + ["benches/cosim/fine_search_cosim.sv"])
+    (folder / "fine_search_cosim.vvp").rename(folder / "search.vvp")
+    cycles = 4 + 7 * SEARCH_CYCLES + 2
+    prepare(env, folder, run_length(cycles))
+    log, seconds = run_deck(folder, "benches/fine_search.sp")
+    codes = [code_from_bits(log, [f"code{j}_{b}" for b in range(6)], env["vdd"]) for j in range(1, 8)]
+    table = read_wrdata(folder / "waves.txt", FINE_WAVES)
+    points = []
+    for instant, strobe in conversions(env, table, 4 * PERIOD):
+        vin = value_at(table, "busp", instant) - value_at(table, "busn", instant)
+        points.append((vin, 4, value_at(table, "resp", strobe) - value_at(table, "resn", strobe)))
+    return codes, seconds, residue_gain(points)
+
+
+def conversions(env, table, start):
+    """(sampling instant, fine strobe) of every conversion after start.
+
+    The strobe is taken where clkf passes a tenth of the supply, before the fine
+    comparators' tails turn on and kick the residue.
     """
-    vvp = compile_logic(folder, "search_cosim", ["rtl/sar_trim.sv", "benches/cosim/search_cosim.sv"])
-    cycles = 17
-    stop = RESET_RELEASE + cycles * PERIOD
-    lines = preamble(env, "search stage", folder, core=False)
-    lines += [
-        "vip ip 0 0.6",
-        "vin in 0 0.6",
-        "",
-        "* calibration mode throughout: cal high, ladder on",
-        "vcalsrc s_cal 0 0",
-        "xd_cal s_cal cal vpwr drive",
-        "xicb calb cal vpwr 0 sg13g2_inv_2",
-        "xlad refp refn cal calb t8 t16 t24 " + " ".join(f"t{t}" for t in range(25, 40)) + " t40 t48 t56 0 vpwr ladder",
-        "xvcm vcm vpwr 0 vcm",
-        "xclk clk skip done top topb trk trkb cnv cnvb clkc clkf clkd vpwr 0 clkgen",
-        "xdn0 dlo fv1 fv2 fv3 fv4 vpwr 0 sg13g2_and4_1",
-        "xdn1 dhi fv5 fv6 fv7 vpwr 0 sg13g2_and3_1",
-        "xdn2 done dlo dhi vpwr 0 sg13g2_and2_1",
-        "* coarse decisions of segment 4 for the fine slices' cdacs; valid follows the coarse strobe",
-        "xvk vk clkc vpwr 0 sg13g2_buf_1",
-        "",
-    ]
-    for n in range(14):
-        high, low = tap_pair(n)
-        lines.append(f"xs{n} vinp vinn {high} {low} cal bus{n}p bus{n}n vpwr 0 sampler")
-        if n < 7:
-            i = n + 1
-            trims = " ".join(f"tc{i}_{b}" for b in range(5, -1, -1))
-            lines.append(f"xc{i} bus{n}p bus{n}n refp refn vcm top topb trk trkb cnv cnvb clkc cal co{i} cn{i} cv{i} "
-                         f"{trims} vpwr 0 coarse_slice i={i}")
-        else:
-            j = n - 6
-            trims = " ".join(f"tf{j}_{b}" for b in range(5, -1, -1))
-            fired = " ".join("vpwr" if i <= 4 else "0" for i in range(7, 0, -1))
-            clear = " ".join("0" if i <= 4 else "vpwr" for i in range(7, 0, -1))
-            lines.append(f"xcd{j} bus{n}p bus{n}n refp refn vcm top topb trk trkb cnv cnvb {fired} {clear} "
-                         f"{' '.join(['vk'] * 7)} res{j}p res{j}n vpwr 0 cdac")
-            lines.append(f"xf{j} res{j}p res{j}n clkf cal fo{j} fn{j} fv{j} {trims} vpwr 0 fine_slice j={j}")
-    inputs, bridged = bridges_in(f"pwl(0 0 {RESET_RELEASE - 25e-12:.6g} 0 {RESET_RELEASE + 25e-12:.6g} {{vdd}})")
-    lines += inputs
-    driven = trim_nets() + ["skip"]
-    observed = ["search_done"]
-    lines += ["asearch [" + " ".join(bridged) + "]", "+ [" + " ".join("q_" + n for n in driven + observed) + "] null search_model",
-              f'.model search_model d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p']
-    lines += bridges_out(driven, observed)
-    finals = "\n".join(f"meas tran final_{net} find v({net}) at={stop - 0.5 * PERIOD:.6g}" for net in trim_nets())
-    lines += [
-        "",
-        ".control",
-        "save " + " ".join(trim_nets() + ["search_done", "clk"]),
-        f"tran 50p {stop:.6g} 0 500p",
-        finals,
-        "meas tran done_at when v(search_done)={vdd/2} rise=1",
-        ".endc",
-        ".end",
-    ]
-    text = "\n".join(lines).replace("{vdd/2}", f"{env['vdd'] / 2:.6g}") + "\n"
-    log = run_deck(folder, "search", text)
-    measured(log, "done_at")
-    return read_codes(env, log)
+    instants = [t for t in falling_edges(table, "top", env["vdd"] / 2) if t >= start]
+    strobes = rising_edges(table, "clkf", 0.1 * env["vdd"])
+    pairs = []
+    for instant in instants:
+        after = [t for t in strobes if instant < t < instant + PERIOD]
+        if after:
+            pairs.append((instant, after[0]))
+    return pairs
 
 
-def read_codes(env, log):
-    codes = []
-    for n in range(14):
-        code = 0
-        for bit in range(6):
-            volts = measured(log, f"final_{trim_nets()[6 * n + bit]}")
-            if 0.3 * env["vdd"] < volts < 0.7 * env["vdd"]:
-                fail(f"trim line {trim_nets()[6 * n + bit]} sits at {volts:.3f} V")
-            code |= (volts > env["vdd"] / 2) << bit
-        codes.append(code)
-    return codes
-
-
-def search_and_sine(env, folder, with_sine):
-    """The power-up search on the whole core, then (optionally) the sine."""
-    vvp = compile_logic(folder, "adc6_logic_cosim",
-                        RTL + ["benches/cosim/adc6_logic_cosim.sv"])
-    search_end = RESET_RELEASE + SEARCH_CYCLES * PERIOD
-    sine_start = search_end + WARMUP_CYCLES * PERIOD
-    sine_end = sine_start + (SINE_SAMPLES + 3) * PERIOD
-    stop = sine_end if with_sine else search_end + PERIOD
-    frequency = SINE_PERIODS / (SINE_SAMPLES * PERIOD)
-    amplitude = 0.4 - 0.5 * 0.0125
-    driven = trim_nets() + ["sel0", "sel1", "sel2", "sel3", "cal", "skip"]
-    observed = ["cal_done"] + [f"d{b}" for b in range(6)]
-    outputs = driven + observed
-    lines = preamble(env, "search and sine", folder)
-    lines += [
-        f"vip ip 0 sin(0.6 {amplitude / 2:.6g} {frequency:.6g} {sine_start:.6g})",
-        f"vin in 0 sin(0.6 {-amplitude / 2:.6g} {frequency:.6g} {sine_start:.6g})",
-        "",
-        "* logic in d_cosim: reset released at 20 ns",
-    ]
-    inputs, bridged = bridges_in(f"pwl(0 0 {RESET_RELEASE - 25e-12:.6g} 0 {RESET_RELEASE + 25e-12:.6g} {{vdd}})")
-    lines += inputs
-    lines += ["alogic [" + " ".join(bridged) + "]", "+ [" + " ".join("q_" + n for n in outputs) + "] null logic_model",
-              f'.model logic_model d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p']
-    lines += bridges_out(driven, observed)
-    saved = ["clk", "vinp", "vinn", "cal_done", "xcore.top"] + [f"d{b}" for b in range(6)]
-    finals = "\n".join(f"meas tran final_{net} find v({net}) at={search_end:.6g}" for net in trim_nets())
-    lines += [
-        "",
-        ".control",
-        "save " + " ".join(saved + trim_nets()),
-        f"tran 50p {stop:.6g} 0 500p",
-        "rusage totiter",
-        finals,
-        "meas tran done_at when v(cal_done)={vdd/2} rise=1",
-        f"wrdata waves.txt " + " ".join(f"v({n})" for n in saved),
-        ".endc",
-        ".end",
-    ]
-    text = "\n".join(lines).replace("{vdd/2}", f"{env['vdd'] / 2:.6g}") + "\n"
-    log = run_deck(folder, "search", text)
-    codes = read_codes(env, log)
-    done_at = measured(log, "done_at")
-    cycles = math.ceil((done_at - RESET_RELEASE) / PERIOD)
-    result = {"codes": codes, "cycles": cycles}
-    if with_sine:
-        table = read_wrdata(folder / "waves.txt", saved)
-        result["sine"] = sine_error(env, table, sine_start, sine_end)
-    return result
-
-
-def sampling_instants(table, start, stop):
-    """Falling edges of the top-plate phase between start and stop."""
-    inverted = {"time": table["time"], "x": [-value for value in table["xcore.top"]]}
-    level = -0.5 * max(table["xcore.top"])
-    return [t for t in rising_edges(inverted, "x", level) if start <= t <= stop]
+def core_run(env, folder, codes, sources, cycles):
+    """adc6_core from given codes with the encoder in d_cosim; returns its waves and CPU seconds."""
+    compile_logic(folder, "encoder_cosim", ["rtl/encoder.sv", "benches/cosim/encoder_cosim.sv"])
+    (folder / "encoder_cosim.vvp").rename(folder / "encoder.vvp")
+    settings = [f".param code_{name}={code}" for name, code in zip(NAMES, codes)]
+    prepare(env, folder, sources + settings + run_length(cycles))
+    _, seconds = run_deck(folder, "benches/core_run.sp")
+    return read_wrdata(folder / "waves.txt", CORE_WAVES), seconds
 
 
 def codes_after(env, table, instants):
@@ -380,131 +244,84 @@ def codes_after(env, table, instants):
     return codes
 
 
-def sine_error(env, table, start, stop):
-    instants = sampling_instants(table, start, stop - 2 * PERIOD)
-    if len(instants) < 32:
-        fail(f"only {len(instants)} sine samples were taken")
-    inputs = [value_at(table, "vinp", t) - value_at(table, "vinn", t) for t in instants]
-    codes = codes_after(env, table, instants)
-    print("converter: sine samples (vin mV, code, ideal)")
-    for vin, code in zip(inputs, codes):
-        print(f"converter:   {1000 * vin:8.2f} {code:3d} {ideal_code(vin):3d}")
-    return worst_code_error(inputs, codes)
-
-
-def preset_run(env, folder, codes, title, sources, cycles, currents=(), driver_supply="vpwr"):
-    """adc6_core from given codes, cal and skip low, encoder in d_cosim; returns its waves.
-
-    currents names sources whose currents are saved too, as columns of the same name.
-    """
-    vvp = compile_logic(folder, "encoder_cosim", ["rtl/encoder.sv", "benches/cosim/encoder_cosim.sv"])
-    stop = RESET_RELEASE + cycles * PERIOD
-    lines = preamble(env, title, folder, driver_supply=driver_supply) + sources + ["", "* trim codes found by this corner's search, cal low, skip low"]
-    statics = {}
-    for n, code in enumerate(codes):
-        for bit in range(6):
-            statics[trim_nets()[6 * n + bit]] = (code >> bit) & 1
-    statics.update({"sel0": 0, "sel1": 0, "sel2": 0, "sel3": 0, "cal": 0, "skip": 0})
-    for net, value in statics.items():
-        lines.append(f"vs_{net} s_{net} 0 {0 if value else '{vdd}'}")
-        lines.append(f"xd_{net} s_{net} {net} vpwr drive")
-    inputs, bridged = bridges_in(f"pwl(0 0 {RESET_RELEASE - 25e-12:.6g} 0 {RESET_RELEASE + 25e-12:.6g} {{vdd}})")
-    lines += inputs
-    word = [f"d{b}" for b in range(6)]
-    lines += ["aencoder [" + " ".join(bridged) + "]", "+ [" + " ".join("q_" + n for n in word) + "] null encoder_model",
-              f'.model encoder_model d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p']
-    lines += bridges_out([], word)
-    saved = ["clk", "vinp", "vinn", "xcore.top", "xcore.clkf", "xcore.resp", "xcore.resn"] + word
-    saved += [f"co{i}" for i in range(1, 8)] + [f"fo{j}" for j in range(1, 8)]
-    lines += [
-        "",
-        ".control",
-        "save " + " ".join(saved + [f"{name}#branch" for name in currents]),
-        f"tran 50p {stop:.6g} 0 500p",
-        "wrdata waves.txt " + " ".join([f"v({n})" for n in saved] + [f"i({name})" for name in currents]),
-        ".endc",
-        ".end",
-    ]
-    text = "\n".join(lines).replace("{vdd/2}", f"{env['vdd'] / 2:.6g}") + "\n"
-    run_deck(folder, "core", text)
-    return read_wrdata(folder / "waves.txt", saved + list(currents))
-
-
 def levels_chunk(env, folder, codes, levels):
     """Static levels at code centres, each applied after a sampling instant and held one cycle."""
-    first = RESET_RELEASE + WARMUP_CYCLES * PERIOD
-    # the first level is there from the start; each next one arrives 1.5 ns after a rising
-    # edge, once the top plates have sampled, and differs by one code, so the short track
-    # phase only has 12.5 mV to settle
+    first = WARMUP_CYCLES * PERIOD
+    # each next level arrives 1.5 ns after a rising edge, once the sample is taken, and
+    # differs from the last by one code, so the bus settles long before the next sample
     points = [(0.0, code_centre(levels[0]))]
     for index, code in enumerate(levels[1:], 1):
         at = first + (index - 1) * PERIOD + 1.5e-9
         points += [(at - 50e-12, points[-1][1]), (at, code_centre(code))]
     sources = [f"vip ip 0 pwl({' '.join(f'{t:.6g} {0.6 + v / 2:.6g}' for t, v in points)})",
                f"vin in 0 pwl({' '.join(f'{t:.6g} {0.6 - v / 2:.6g}' for t, v in points)})"]
-    table = preset_run(env, folder, codes, "static levels", sources, WARMUP_CYCLES + len(levels) + 3)
-    instants = [t for t in sampling_instants(table, first - 0.5 * PERIOD, table["time"][-1] - 2 * PERIOD)]
-    instants = instants[:len(levels)]
-    if len(instants) != len(levels):
-        fail(f"{len(instants)} samples for {len(levels)} levels in {folder.name}")
-    got = codes_after(env, table, instants)
-    strobes = rising_edges(table, "xcore.clkf", env["vdd"] / 2)
-    residues = []
-    for instant in instants:
-        vin = value_at(table, "vinp", instant) - value_at(table, "vinn", instant)
-        strobe = [t for t in strobes if instant < t < instant + PERIOD]
-        if not strobe:
-            fail(f"no fine strobe after the sample at {instant:.4g} s")
-        k = sum(read_code(table, [f"co{i}"], strobe[0], env["vdd"]) for i in range(1, 8))
-        residue = value_at(table, "xcore.resp", strobe[0]) - value_at(table, "xcore.resn", strobe[0])
-        residues.append((vin, k, residue))
-    return [code_centre(code) for code in levels], got, residues
+    table, seconds = core_run(env, folder, codes, sources, WARMUP_CYCLES + len(levels) + 1)
+    samples = conversions(env, table, first - 0.5 * PERIOD)[:len(levels)]
+    if len(samples) != len(levels):
+        fail(f"{len(samples)} samples for {len(levels)} levels in {folder.name}")
+    got = codes_after(env, table, [instant for instant, _ in samples])
+    residues, gates = [], []
+    coarse_strobes = rising_edges(table, "clkc", 0.1 * env["vdd"])
+    for instant, strobe in samples:
+        vin = value_at(table, "busp", instant) - value_at(table, "busn", instant)
+        k = sum(read_code(table, [f"k{i}"], strobe, env["vdd"]) for i in range(1, 8))
+        residues.append((vin, k, value_at(table, "resp", strobe) - value_at(table, "resn", strobe)))
+        # coarse comparator 4's gates at its strobe, inn on the p-side array
+        coarse = [t for t in coarse_strobes if instant < t < strobe][0]
+        gates.append((vin, value_at(table, "gate4n", coarse) - value_at(table, "gate4p", coarse)))
+    return [code_centre(code) for code in levels], got, residues, gates, seconds
 
 
 def sine_chunk(env, folder, codes, first_sample, samples):
     """Samples first_sample.. of a coherent full-scale sine near fs/16."""
     frequency = SINE_PERIODS / (SINE_SAMPLES * PERIOD)
     amplitude = 0.4 - 0.5 * 0.0125
-    start = RESET_RELEASE + WARMUP_CYCLES * PERIOD
+    start = WARMUP_CYCLES * PERIOD
     phase = 360.0 * frequency * (first_sample * PERIOD - start)
     sources = [f"vip ip 0 sin(0.6 {amplitude / 2:.6g} {frequency:.6g} 0 0 {phase:.6g})",
                f"vin in 0 sin(0.6 {-amplitude / 2:.6g} {frequency:.6g} 0 0 {phase:.6g})"]
-    table = preset_run(env, folder, codes, "sine", sources, WARMUP_CYCLES + samples + 3)
-    instants = sampling_instants(table, start, table["time"][-1] - 2 * PERIOD)[:samples]
+    table, seconds = core_run(env, folder, codes, sources, WARMUP_CYCLES + samples + 1)
+    instants = [instant for instant, _ in conversions(env, table, start - 0.5 * PERIOD)][:samples]
     if len(instants) != samples:
         fail(f"{len(instants)} sine samples for {samples} in {folder.name}")
     inputs = [value_at(table, "vinp", t) - value_at(table, "vinn", t) for t in instants]
-    return inputs, codes_after(env, table, instants)
+    return inputs, codes_after(env, table, instants), seconds
 
 
 def in_parallel(jobs):
-    with ThreadPoolExecutor(len(jobs)) as pool:
+    workers = min(len(jobs), len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(lambda job: job(), jobs))
+
+
+def search(env, folder):
+    """Trim codes of this corner, with the CPU seconds and the fine deck's residue gain."""
+    jobs = [lambda index=index: coarse_search(env, folder / f"coarse{index}", index) for index in range(1, 8)]
+    jobs.append(lambda: fine_search(env, folder / "fine"))
+    results = in_parallel(jobs)
+    codes = [code for code, _, _ in results[:7]] + results[7][0]
+    seconds = sum(cpu for _, cpu, _ in results)
+    return codes, seconds, results[7][2]
 
 
 def main():
     env = environment()
     folder = env["folder"]
-    arguments = sys.argv[1:] + os.environ.get("CONVERTER_ARGS", "").split()
-    full = "--full" in arguments
+    env["kit_cells"] = kit_cells(folder, env["netlist"])
+    env["xtrtol"] = int(os.environ.get("CONVERTER_XTRTOL", "7"))
     typical = env["corner"] == "typical"
-    if not typical and "--corners" not in arguments:
-        fail(f"not run at the {env['corner']} corner: at about a minute of CPU a core cycle the search and "
-             "64 levels take about an hour a corner, past CI's budget; make converter-corners runs it")
-    if full:
-        found = search_and_sine(env, folder / "search", with_sine=typical)
-        codes = found["codes"]
-        print(f"search_cycles = {found['cycles']}")
-    else:
-        codes = search_stage(env, folder / "search")
-    print("converter: trim codes " + " ".join(f"{name}:{code}" for name, code in
-                                             zip([f"c{i}" for i in range(1, 8)] + [f"f{j}" for j in range(1, 8)], codes)))
+    if not typical and "--corners" not in sys.argv[1:] + os.environ.get("CONVERTER_ARGS", "").split():
+        fail(f"not run at the {env['corner']} corner yet; make converter-corners runs it")
+
+    codes, search_seconds, fine_gain = search(env, folder / "search")
+    print("converter: trim codes " + " ".join(f"{name}:{code}" for name, code in zip(NAMES, codes)))
+
     jobs = []
+    size = CODES // LEVEL_CHUNKS
     for chunk in range(LEVEL_CHUNKS):
-        size = CODES // LEVEL_CHUNKS
         levels = list(range(chunk * size, (chunk + 1) * size))
         jobs.append(lambda chunk=chunk, levels=levels: levels_chunk(env, folder / f"levels{chunk}", codes, levels))
-    if typical and not full:
+    if typical:
         size = math.ceil(SINE_SAMPLES / SINE_CHUNKS)
         for chunk in range(SINE_CHUNKS):
             first = chunk * size
@@ -512,30 +329,35 @@ def main():
             jobs.append(lambda chunk=chunk, first=first, count=count:
                         sine_chunk(env, folder / f"sine{chunk}", codes, first, count))
     results = in_parallel(jobs)
-    inputs, got, residues = [], [], []
-    for chunk_inputs, chunk_codes, chunk_residues in results[:LEVEL_CHUNKS]:
+
+    inputs, got, residues, gates, level_seconds = [], [], [], [], 0.0
+    for chunk_inputs, chunk_codes, chunk_residues, chunk_gates, seconds in results[:LEVEL_CHUNKS]:
         inputs += chunk_inputs
         got += chunk_codes
         residues += chunk_residues
+        gates += chunk_gates
+        level_seconds += seconds
     print("converter: static levels (code centre mV, code)")
     for vin, code in sorted(zip(inputs, got)):
         print(f"converter:   {1000 * vin:8.2f} {code:3d}")
-    if full and typical:
-        sine = found["sine"]
-    elif typical:
-        sine_inputs, sine_codes = [], []
-        for chunk_inputs, chunk_codes in results[LEVEL_CHUNKS:]:
+    if typical:
+        sine_inputs, sine_codes, sine_seconds = [], [], 0.0
+        for chunk_inputs, chunk_codes, seconds in results[LEVEL_CHUNKS:]:
             sine_inputs += chunk_inputs
             sine_codes += chunk_codes
+            sine_seconds += seconds
         print("converter: sine samples (vin mV, code, ideal)")
         for vin, code in zip(sine_inputs, sine_codes):
             print(f"converter:   {1000 * vin:8.2f} {code:3d} {ideal_code(vin):3d}")
-        sine = worst_code_error(sine_inputs, sine_codes)
-    if typical:
-        print(f"sine_error_lsb = {sine}")
+        print(f"sine_error_lsb = {worst_code_error(sine_inputs, sine_codes)}")
+        print(f"cpu_sine_s = {sine_seconds:.1f}")
     print(f"static_error_lsb = {worst_code_error(inputs, got)}")
     print(f"missing_codes = {missing_codes(got)}")
     print(f"residue_gain = {residue_gain(residues):.4f}")
+    print(f"search_residue_gain = {fine_gain:.4f}")
+    print(f"coarse_attenuation = {slope(gates):.4f}")
+    print(f"cpu_search_s = {search_seconds:.1f}")
+    print(f"cpu_levels_s = {level_seconds:.1f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,9 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / name for name in ("sar_trim.sv", "cal_search.sv", "encoder.sv", "adc6_logic.sv")]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from logic_power import RTL  # noqa: E402
 
 
 def main():

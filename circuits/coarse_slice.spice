@@ -1,6 +1,6 @@
 * coarse_slice
 .subckt coarse_slice busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal outp outn valid
-+ trim5 trim4 trim3 trim2 trim1 trim0 vdd vss params: i=4
++ trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd vss params: i=4
 
 * split sampling capacitors, unit 10 fF
 * eight units a side keep the attenuation by the comparator's gate load above 0.85
@@ -76,10 +76,12 @@ xptnb nb trkb busn busn sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36
 
 * reference switches, on with cnv
 * pmos at 0.8 V and nmos at 0.4 V each have 0.4 V or more of overdrive at 1.08 V
-xrpt pt cnvb vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrpb pb cnv vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrnt nt cnv vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrnb nb cnvb vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* widths follow the units on each node, so every bottom plate settles at the same rate,
+* within a few tens of ps at typical, before clkc
+xrpt pt cnvb vrefp vdd sg13_lv_pmos w={1.2u*i} l=0.13u as={0.41p*i} ad={0.41p*i} ps={2.4u*i+0.68u} pd={2.4u*i+0.68u}
+xrpb pb cnv vrefn vss sg13_lv_nmos w={0.6u*(8-i)} l=0.13u as={0.2p*(8-i)} ad={0.2p*(8-i)} ps={1.2u*(8-i)+0.68u} pd={1.2u*(8-i)+0.68u}
+xrnt nt cnv vrefn vss sg13_lv_nmos w={0.6u*i} l=0.13u as={0.2p*i} ad={0.2p*i} ps={1.2u*i+0.68u} pd={1.2u*i+0.68u}
+xrnb nb cnvb vrefp vdd sg13_lv_pmos w={1.2u*(8-i)} l=0.13u as={0.41p*(8-i)} ad={0.41p*(8-i)} ps={2.4u*(8-i)+0.68u} pd={2.4u*(8-i)+0.68u}
 
 * top plates to vcm while tracking
 * the plates must return to vcm within the track phase, or the last decision leaks into
@@ -91,7 +93,7 @@ xpsn gn topb vcm vcm sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u p
 
 * comparator
 * the p-side array falls with vinp, so it drives inn: outp is high above the threshold
-xcmp gn gp clkc cal outp outn valid dp dn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss cmp
+xcmp gn gp clkc cal outp outn valid dp dn trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd vss cmp
 
 * wiring to the encoder and the cdac
 xwop outp vss cparasitic c=5f

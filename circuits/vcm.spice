@@ -2,13 +2,13 @@
 .subckt vcm vcm vdd vss
 
 * feed
-* rsil rises with temperature, which holds back the current as mobility falls
-xfeed vdd vcm vss rsil w=0.5u l=767u
+* rsil rises with temperature and holds the current back as mobility falls. 620 um puts vcm
+* near 0.68 V at the slow corner, enough pair current for a 0.8 ns decision.
+xfeed vdd vcm vss rsil w=0.5u l=620u
 
-* replica of one input device and half the tail of cmp
-* widths are 3/25 of cmp's, so the pair runs at this current density
-xreplica vcm vcm replicatail vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-xreplicatail replicatail vdd vss vss sg13_lv_nmos w=0.9u l=0.26u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* replica of one finger of an input device and a quarter of the cmp tail, the pair's density
+xreplica vcm vcm replicatail vss sg13_lv_nmos w=2.25u l=0.22u as=0.765p ad=0.765p ps=5.18u pd=5.18u
+xreplicatail replicatail vdd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * decoupling
 * 5 pF keeps the ripple near 15 mV when a 1 pF load comes back 100 mV off vcm every cycle

@@ -178,3 +178,155 @@ Converter at typical: residue gain 0.28 (attempt 1 of conversion_typical)
    Next: shrink the input pair to about 1.2 um2 (the plan's 5 mV offset
    budget), rescale the trim bank and Cbi for the smaller drain nodes, and
    check G at least 0.75 with the converter bench's residue gain.
+
+Second cut
+----------
+
+The second cut takes in the review of the first cut (doc/design_review.rst,
+findings 13 to 24): a comparator with a light input, a self-timed clkgen with
+coarse and fine deadlines, a cdac switched from the latched coarse decisions,
+the search's clock gated after calibration, and converter benches made of
+plain decks. The failures met on the way follow.
+
+cmp: a flat 63-unit bank needs a heavy drain node
+   Cause: with the 2.13 fF minimum cap_cmim unit, even steps need a scaling
+   capacitor at least twice the bank, which makes a drain node near 90 fF.
+   Fix: a split bank. Bits 5 to 3 sit behind a 105 fF scaling capacitor,
+   bits 2 to 0 behind 16.7 fF with a 21 fF fixed load.
+
+cmp: minimum-length latch stalls at the slow corner
+   Cause: the halo implant pushes the sum of both thresholds to about vdd at
+   ss, 1.08 V and -40 C, so the latch nodes stalled near 0.55 V and a 1 mV
+   decision took 0.85 to 1.0 ns whatever the pair current. Wider latch
+   devices were slower.
+   Fix: latch devices of 0.26 um length. A 1 mV decision then takes 752 to
+   759 ps from clk to the latch completing at the slow corner.
+
+cmp: kit gates on the latch nodes
+   Cause: a kit inv_1 and nand2_1 on each latch node made about 9 fF of the
+   node's 15 fF.
+   Fix: minimum inverters of the block's own and a NAND with long pmos.
+
+cmp: keeper current
+   Cause: the 0.15/1 um tail keeper drew 12 uA a comparator.
+   Fix: 4 um length, 3.4 uA.
+
+cmp: bank nodes reset to vdd moved the threshold with the reset length
+   Cause: the 105 fF bank node recharged through the drain reset, so the
+   threshold after a 1.5 ns reset and after a long one differed by 2 mV, and
+   wider bank resets still left 0.75 mV.
+   Fix: the bank nodes reset to the drain node. The threshold then moves
+   0.10 mV between a 1.5 ns reset and the operating point at the slow corner.
+
+cmp: carry steps follow the low bank's weight
+   Cause: 2% on the 16.7 fF scaling capacitor moves the carry steps between
+   0.7 and 1.2 times the average step, and MOS parasitics on the low bank
+   node do not follow the cap_cmim corner, which shifts them about 0.2
+   between slow and fast. 0.5 um bank switches cut the range by 10%.
+   Fix: minimum bank switches sharing drains, weight set for carries at or
+   below the average step at the fast corner.
+
+cmp: input pair length
+   Cause: L = 0.13 um tracked best over corners (trim-gain ratio 1.46) but
+   loaded each input with 12 fF. L = 0.34 to 0.5 um gave 9.2 to 9.7 fF but a
+   ratio of 1.64 and 80 to 150 ps slower decisions.
+   Result: 4.5/0.22 um, 10.4 to 10.8 fF at the integration-phase operating
+   point (AC analysis at every corner), against the plan's 8 fF. With a gate
+   oxide of 2.24 nm a 1 um2 device in saturation alone is about 9.5 fF, and
+   its offset sigma is already 5.5 mV, so 8 fF is out of reach for an nmos
+   pair at this offset. Still open.
+
+cmp: trim gain follows I/gm by 1.44 from slow to fast
+   Cause: with a replica fed through a resistor, (vdd - vcm)/R grows 1.4 to
+   1.7 times from slow to fast while rsil rises only 19%, so I/gm of the
+   pair rises 1.46 to 1.65 times for any rsil value or pair length. Two
+   stacked diodes as a subthreshold shunt changed it by 2.5%.
+   Result: range 44.2, 52.0, 63.4 mV and largest step 1.62, 1.88, 2.27 mV
+   (slow, typical, fast), range with the largest Cbi 39.0 mV at slow
+   (``signoff sim signoff/adc6.toml trim --corner C``, 2026-12-20). The rows
+   (35 mV, 2.5 mV) hold; the plan's design targets of 40 mV at slow with Cbi
+   and 1.8 mV at fast do not. Still open.
+
+cmp: valid rose before the SR latch output
+   Cause: valid came from a NAND of the latch nodes, and outp followed it by
+   127 ps at typical through the SR latch. The clock generator captured
+   co AND valid once the last valid had risen, so a comparator that fired
+   late was captured with its previous decision. In the converter's coarse
+   searches at typical every decision arrived one conversion late and the
+   codes ran to 63 or 15 (coarse search decks, 2026-12-20).
+   Fix: valid is high only once the SR latch output agrees with its set
+   input, an AOI22 and an inverter of the block's own, so a captured decision
+   is always the current one.
+
+clkgen: minimum-size kit gates
+   Cause: clk to clkc took 1.9 ns at the slow corner. There a kit gate costs
+   about 60 ps plus 12 ps for each unit of fanout, and NAND3 and NAND4 falls
+   and NOR rises are two to three times slower.
+   Fix: every path sized for a fanout of 2 to 3 with parallel kit cells.
+
+clkgen: track and reference gates held a conversion state of their own
+   Cause: the cross-coupled track and reference gates came out of the
+   operating point with trk off and cnv on.
+   Fix: a run signal from the idle state gates the reference switches.
+
+clkgen: top-plate and track complements in one stage
+   Cause: topb and trkb switched in the same gate stage, so the bottom plates
+   could open before the top plates.
+   Fix: topb from a copy of its own, trkb one gate after trk.
+
+clkgen: kl too late for the cdac's gating
+   Cause: kl fell after the track switches had begun to close.
+   Fix: kl straight from the end-of-conversion signal.
+
+clkgen: coarse decision latches
+   Cause: nand2_1 latches did not clear within the 150 ps clear pulse, and a
+   latch with a weak keeper set faster but stayed metastable for over
+   0.5 ns. A capture at clkc + 0.8 ns counted valids only up to clkc +
+   0.52 ns.
+   Fix: nand2_2 latches with buffered outputs, capture at clkc + 1.0 ns, so
+   valids up to clkc + 0.65 ns (slow) and 0.49 ns (typical) count.
+
+clkgen: done path longer than the deadline path
+   Cause: the AND of the seven fine valids costs four gate levels, about
+   0.46 ns at the slow corner, and five more gates reach the track switches,
+   so done to trk takes 0.97 ns against 0.45 ns from the fine deadline. A
+   done that arrives just before the deadline therefore ends the conversion
+   about 0.5 ns later than the deadline would. NAND4 and OAI21 trees (0.55 ns)
+   and a deadline injected into the valid gates were slower.
+   Status: done_to_track is 0.97 ns at the slow corner against 0.8 ns and
+   stands in signoff/pending.
+
+cdac and coarse slices: reference switches too slow for the self-timed strobes
+   Cause: with 2 um pmos and 1 um nmos reference switches a cdac unit's
+   bottom plate took 0.8 ns to reach vrefp after kl at typical, and clkf
+   fired 0.3 ns after kl, so the residue was 15 mV (1.5 fine steps) from its
+   final value at the strobe. The coarse bottom plates were 170 mV short of
+   the references at clkc. Debug decks of adc6_core at typical from the
+   converter's level chunk, 2026-12-20.
+   Fix: cdac reference switches of 8 um and 4 um with gate drivers sized for
+   them, coarse reference switches of 1.2 um (pmos) and 0.6 um (nmos) for
+   every unit on their node, and one buffer more between kl and clkf. The
+   bottom plate then reaches vrefp within 0.3 ns of kl.
+
+signoff's netlist and kit cells instantiated with m
+   Cause: a kit cell that two leaf blocks use appears twice in the netlist
+   that signoff writes, and ngspice rejects an instance with m of a
+   subcircuit defined twice ("Mismatch: 0 formal but 1 actual params"). The
+   cdac's nand2_2 and inv_2 gates, also used by clkgen with m, stopped the
+   converter's decks.
+   Fix: the cdac's gates are made of its own devices, and cells that clkgen
+   places with m appear in no other block.
+
+logic: comparator activity reached the gated search
+   Cause: with only the search's clock gated, the comparator inputs still
+   toggled the search's combinational logic in conversion.
+   Fix: the decisions are ANDed with cal before they reach the search. The
+   gate-level run of the logic in conversion then toggles only the encoder's
+   adder cells and its six output flops.
+
+logic power: activity on port pins only
+   Cause: OpenSTA's read_vcd matches pin paths only, so the first gate-level
+   power figure (2.27 mW) annotated only the 113 port pins and took default
+   activity for the rest.
+   Fix: the netlist is written with plain generated names, the cells' pins
+   are dumped, and the power script fails if any pin has no activity.

@@ -180,3 +180,129 @@ Second review
      - CI's wall time, recorded in the README. The converter at the slow and
        fast corners and the full serial search are make targets with no
        recorded run yet (signoff/pending).
+
+Review of the first cut
+-----------------------
+
+The first cut, converting at typical, was read against the netlists and its
+recorded runs, with three short decks of its own and a profile of the power
+bench's core deck. Its findings are numbered on from the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At the slow corner clkc came 1.91 ns after the clock edge, clkf
+       0.81 ns after the falling edge and the track switches 1.6 ns after
+       done, so the top plates opened again before the track phase began.
+       The conversion flag cleared on done alone, and the core stopped
+       converting after its first sample. At typical each sample tracked
+       for only 0.4 to 1.0 ns.
+     - high
+     - clkgen is self-timed from the rising edge. A coarse deadline latch
+       and a fine deadline bound the conversion, done or the fine deadline
+       ends it, and the end drives the track switches through one gate of
+       break before make. The duty cycle no longer enters the timing.
+     - clkgen bench at every corner (track_window, done_to_track);
+       static_levels. static_levels at the slow corner is not run in CI
+       yet (signoff/pending).
+   * - 14
+     - A coarse comparator still deciding at the fine strobe left its cdac
+       unit floating, while the encoder later counted its output. Near 0 V
+       the code was 3 to 4 codes off, and near +300 mV 6 to 7.
+     - high
+     - The coarse deadline latch captures each decision ANDed with its
+       valid. The cdac and the encoder take the same latched bits, so an
+       undecided comparator counts as not fired in both.
+     - The clkgen bench checks the captured bits. The converter bench's DC
+       inputs at +-1, +-10 and +-40 uV around 0 V and just below +300 mV
+       at the slow corner are not built yet (signoff/pending).
+   * - 15
+     - The 50 um input pairs of the first cut loaded the residue, so the
+       residue gain was 0.28 against 0.78 and the fine section resolved
+       about four codes a segment.
+     - high
+     - An input pair near 1 um2 a side, at most 8 fF of input load during a
+       decision, and a drain node that the trim bank dominates.
+     - converter.residue_gain and converter.coarse_attenuation (converter
+       bench); static_levels; missing_codes.
+   * - 16
+     - The search stage's fine decks carried one fine slice on their cdac,
+       so the codes they found did not carry over to the core's residue
+       gain.
+     - high
+     - The fine comparators are searched in sequence on one deck of the
+       whole fine section (sampler, ladder, mux, cdac and all seven fine
+       slices), as the core orders and parks them.
+     - converter.search_residue_gain beside converter.residue_gain;
+       static_levels; missing_codes.
+   * - 17
+     - The benches did not fit CI. A core cycle took 40 to 70 s of CPU at
+       typical, the search stage 33 CPU-minutes, and the plan as written
+       came to about 1,600 CPU-minutes against 200.
+     - high
+     - KLU, a fast operating point and xtrtol = 7 in every converter deck,
+       trim complements from the logic, valid from a NAND, static trim codes
+       from bench sources, shorter reset and warm-up, fewer and longer
+       chunks, parallel jobs capped at the core count.
+     - The CPU table in doc/design_notes.rst.
+   * - 18
+     - The threshold-error budget lacked the reference drop at fine 1 and 7
+       and used half the largest step for rounding.
+     - medium
+     - Both terms are in the budget, and the largest step is designed to
+       1.8 mV at the fast corner.
+     - trim_step; threshold_error with search.mean_error_mv (search bench,
+       not built yet).
+   * - 19
+     - The search's registers stayed clocked after calibration, 1.88 mW of
+       the 4.24 mW total.
+     - medium
+     - The search's clock passes the kit's clock-gating cell, which closes
+       once cal_done is high. The comparator inputs reach the search only
+       while cal is high.
+     - power, with power.logic_mw printed apart; the logic's Icarus test
+       checks that the gated clock has no edge after cal_done.
+   * - 20
+     - The trim bench fed the comparators' common mode through an ideal
+       buffer, and benches named the kit by a fixed path.
+     - low
+     - See the trim bench and the converter's setup files.
+     - Reading the benches; CI on a clean clone.
+   * - 21
+     - The power bench's drive inverters had no supply port, so the trim
+       lines sat half way and the 4.24 mW left the drivers out.
+     - high
+     - The core runs take their trim codes from bench sources through
+       1 kohm, and the logic's power comes from its own gate-level run.
+     - power.
+   * - 22
+     - Even self-timed, the path from the fine deadline through the first
+       cut's break-before-make chain onto 0.75 pF of trk left a track window
+       of 0.7 to 1.4 ns at the slow corner.
+     - high
+     - Deadlines at clkc + 0.8 ns and clkf + 0.8 ns, dedicated drivers and
+       one gate of break before make from the end of conversion to trk.
+     - clkgen bench (done_to_track, track_window) at every corner.
+   * - 23
+     - Range counted over 31 steps a side at slow and a 1.8 mV step at fast
+       cannot both hold with a trim-gain ratio of 1.8, and the budget
+       lacked the sampled kT/C.
+     - high
+     - A trim-gain ratio near 1.25 and a largest step within 1.1 times the
+       average; kT/C in the budget.
+     - trim bench (range, step and trim gain at every corner).
+   * - 24
+     - cal_done rose two edges before the first code of the input, so a
+       buck loop read a calibration code for 10 ns.
+     - medium
+     - cal_done rises two edges after the search's last edge, with the
+       first registered code of the input.
+     - The logic's Icarus test checks every code registered while cal_done
+       is high against the input.

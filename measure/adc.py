@@ -62,3 +62,16 @@ def residue_gain(points):
     if denominator == 0:
         raise MeasureError("residue gain is undefined with every input at a segment centre")
     return sum(x * y for x, y in pairs) / denominator
+
+
+def slope(points):
+    """Least-squares slope of y against x, with an intercept, over (x, y) pairs."""
+    if len(points) < 2:
+        raise MeasureError("a slope needs two points or more")
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise MeasureError("a slope is undefined with every x equal")
+    return sum((x - mean_x) * (y - mean_y) for x, y in points) / spread

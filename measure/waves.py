@@ -70,3 +70,14 @@ def rising_edges(table, name, level):
             share = (level - values[index - 1]) / (values[index] - values[index - 1])
             edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return edges
+
+
+def falling_edges(table, name, level):
+    """Times at which a column crosses level downwards, interpolated."""
+    times, values = table["time"], table[name]
+    edges = []
+    for index in range(1, len(times)):
+        if values[index - 1] > level >= values[index]:
+            share = (values[index - 1] - level) / (values[index - 1] - values[index])
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges

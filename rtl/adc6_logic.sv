@@ -1,6 +1,8 @@
 `timescale 1ns/1ps
 
-module adc6_logic (
+module adc6_logic #(
+  parameter int FIRST = 0        // comparator that the search starts with
+) (
   input  logic        clkd,
   input  logic        rst_n,
   input  logic [7:1]  coarse,
@@ -27,7 +29,7 @@ module adc6_logic (
 
   assign reset_n = reset_sync[1];
 
-  cal_search search (
+  cal_search #(.FIRST(FIRST)) search (
     .clkd     (clkd),
     .rst_n    (reset_n),
     .decision ({fine, coarse}),

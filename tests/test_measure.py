@@ -3,10 +3,10 @@ import math
 import pytest
 
 from measure.adc import (LSB, code_centre, ideal_code, logic_level, missing_codes, read_code,
-                         residue_gain, worst_code_error)
+                         residue_gain, slope, worst_code_error)
 from measure.power import average, supply_power
 from measure.search import bisect_threshold, worst_error
-from measure.waves import MeasureError, read_wrdata, rising_edges, value_at
+from measure.waves import MeasureError, falling_edges, read_wrdata, rising_edges, value_at
 
 
 def write_table(path, rows):
@@ -55,6 +55,15 @@ def test_residue_gain_known_slope():
     assert residue_gain(points) == pytest.approx(-0.39)
 
 
+def test_slope_with_offset_and_sign():
+    assert slope([(x, 0.85 * x + 0.02) for x in (-0.3, -0.1, 0.2, 0.35)]) == pytest.approx(0.85)
+    assert slope([(x, -0.42 * x - 0.1) for x in (0.35, -0.3)]) == pytest.approx(-0.42)
+    with pytest.raises(MeasureError):
+        slope([(0.1, 0.2)])
+    with pytest.raises(MeasureError):
+        slope([(0.1, 0.2), (0.1, 0.3)])
+
+
 # reading simulator output
 def test_read_wrdata_and_interpolate(tmp_path):
     path = write_table(tmp_path / "a.txt", [[0, 0, 0, 1], [1e-9, 1.2, 1e-9, 0]])
@@ -83,6 +92,13 @@ def test_rising_edges_not_falling(tmp_path):
     rows = [[t * 1e-9, v] for t, v in [(0, 0), (1, 1.2), (2, 1.2), (3, 0), (4, 0), (5, 1.2)]]
     table = read_wrdata(write_table(tmp_path / "c.txt", rows), ["c"])
     assert rising_edges(table, "c", 0.6) == pytest.approx([0.5e-9, 4.5e-9])
+
+
+def test_falling_edges_not_rising(tmp_path):
+    rows = [[t * 1e-9, v] for t, v in [(0, 0), (1, 1.2), (2, 1.2), (3, 0), (4, 0), (5, 1.2)]]
+    table = read_wrdata(write_table(tmp_path / "f.txt", rows), ["c"])
+    assert falling_edges(table, "c", 0.6) == pytest.approx([2.5e-9])
+    assert falling_edges(table, "c", 0.3) == pytest.approx([2.75e-9])
 
 
 def test_read_code_msb_first(tmp_path):

@@ -169,7 +169,7 @@ xd4 b_d4 d4 vdd probe_buffer
 xd5 b_d5 d5 vdd probe_buffer
 
 .control
-shell iverilog -g2012 -s adc6_logic_cosim -o adc6_logic.vvp $ROOT/rtl/sar_trim.sv $ROOT/rtl/cal_search.sv $ROOT/rtl/encoder.sv $ROOT/rtl/adc6_logic.sv $ROOT/benches/cosim/adc6_logic_cosim.sv
+shell iverilog -g2012 -s adc6_logic_cosim -o adc6_logic.vvp $ROOT/rtl/clock_gate.sv $ROOT/rtl/sar_trim.sv $ROOT/rtl/cal_search.sv $ROOT/rtl/encoder.sv $ROOT/rtl/adc6_logic.sv $ROOT/benches/cosim/adc6_logic_cosim.sv
 if $shellstatus > 0
   echo "probe: iverilog failed"
   quit 1

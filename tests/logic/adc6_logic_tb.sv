@@ -5,6 +5,7 @@ module adc6_logic_tb;
   localparam real PERIOD = 5.0;
   localparam real GAIN   = 0.78;
   localparam int  LIMIT  = 200;
+  localparam real HELD   = -231.0;
 
   logic        clkd  = 1'b0;
   logic        rst_n = 1'b1;
@@ -51,7 +52,9 @@ module adc6_logic_tb;
   // trimmed coarse bank and the residue gain.
   real        offset [14];
   real        step   [14];
-  real        vin_normal  = 0.0;
+  real        vin_normal  = HELD;
+  real        sample      = 0.0;
+  logic       sampled_vin = 1'b0;
   logic [7:1] coarse_latch = '0;
   logic [7:1] fine_latch   = '0;
   logic       forcing      = 1'b0;
@@ -72,6 +75,12 @@ module adc6_logic_tb;
     return s < 7 ? (s - 3) * 100.0 : 50.0 + (s - 10) * 12.5;
   endfunction
 
+  function automatic int ideal_code(input real vin);
+    int code;
+    code = int'($floor(vin / 12.5)) + 32;
+    return code < 0 ? 0 : (code > 63 ? 63 : code);
+  endfunction
+
   function automatic int code_of(input int n);
     return int'(trim[6*n +: 6]);
   endfunction
@@ -85,15 +94,20 @@ module adc6_logic_tb;
            - (cal ? step[n] / 2.0 : 0.0);
   endfunction
 
-  // The mux output counts as settled only when sel and cal changed neither on
-  // this edge nor on the one before, so a search that judges the cycle right
-  // after a mux step reads a wrong decision.
+  // The sample is what the bus tracked in the cycle before the edge. A
+  // calibration level counts as settled only when sel and cal changed neither
+  // on this edge nor on the one before, so a search that judges the cycle
+  // right after a mux step reads a wrong decision.
   task automatic convert();
     real vin;
     real residue;
     int  k;
-    vin = cal ? ((mux_now == mux_1 && mux_1 == mux_2) ? target(sel) : -400.0)
-              : vin_normal;
+    if (mux_1[4])
+      vin = (mux_now == mux_1 && mux_1 == mux_2) ? target(mux_1[3:0]) : -400.0;
+    else
+      vin = vin_normal;
+    sample      = vin;
+    sampled_vin = !mux_1[4];
     k = 0;
     for (int i = 1; i <= 7; i++) begin
       coarse_latch[i] = vin > threshold(i - 1);
@@ -124,7 +138,10 @@ module adc6_logic_tb;
   int          park_errors = 0;
   int          hold_errors = 0;
   int          cal_errors = 0;
-  logic        cal_was_high = 1'b0;
+  int          code_errors = 0;
+  int          code_checks = 0;
+  int          gated_edges = 0;
+  int          since_cal = -1;
 
   always @(clkd or rst_n) begin : unknowns
     logic [96:0] outputs;
@@ -163,17 +180,65 @@ module adc6_logic_tb;
           $display("ERROR: comparator %0d changed its final code at %0.1f ns", n, $realtime);
         end
       end
-      if (cal)
-        cal_was_high = 1'b1;
-      if ((cal_was_high && !cal && !cal_done) || (cal_done && cal)) begin
+      if (cal_done && cal) begin
         cal_errors++;
         $display("ERROR: cal %b with cal_done %b at %0.1f ns", cal, cal_done, $realtime);
       end
     end
   end
 
+  // cal falls as fine 7 loads its final code, and cal_done rises two edges later
+  always @(posedge clkd) begin : handover
+    logic cal_before;
+    logic last_before;
+    cal_before  = cal;
+    last_before = dut.search.unit[13].search.done;
+    #0.1;
+    if (rst_n) begin
+      if (cal_before && !cal) begin
+        since_cal = 0;
+        if (last_before || !dut.search.unit[13].search.done) begin
+          cal_errors++;
+          $display("ERROR: cal fell at %0.1f ns, not with the final code of fine 7", $realtime);
+        end
+      end else if (since_cal >= 0) begin
+        since_cal++;
+      end
+      if (since_cal >= 0 && cal_done !== (since_cal >= 2)) begin
+        cal_errors++;
+        $display("ERROR: cal_done %b %0d edges after cal fell, at %0.1f ns", cal_done, since_cal, $realtime);
+      end
+    end
+  end
+
   always @(negedge rst_n)
-    cal_was_high = 1'b0;
+    since_cal = -1;
+
+  // every code registered while cal_done is high is a code of the input
+  always @(posedge clkd) begin : output_code
+    real  vin;
+    logic from_input;
+    logic forced;
+    int   error;
+    vin        = sample;
+    from_input = sampled_vin;
+    forced     = forcing;
+    #0.1;
+    if (rst_n && cal_done && !forced) begin
+      code_checks++;
+      error = int'(d) - ideal_code(vin);
+      if (!from_input || error > 1 || error < -1) begin
+        code_errors++;
+        $display("ERROR: d = %0d at %0.1f ns with cal_done high, input code %0d%s", d, $realtime,
+                 ideal_code(vin), from_input ? "" : " (a calibration sample)");
+      end
+    end
+  end
+
+  // the search's clock stops once cal_done is high
+  always @(posedge dut.search.clock)
+    if (cal_done === 1'b1)
+      gated_edges++;
 
   // skip may move only on a falling edge, or at once when reset asserts
   realtime last_fall = 0.0;
@@ -251,6 +316,19 @@ module adc6_logic_tb;
     end
   endtask
 
+  task automatic check_held_input(input string run);
+    int wrong;
+    wrong = 0;
+    for (int i = 0; i < 8; i++) begin
+      if (d !== 6'(ideal_code(HELD)))
+        wrong++;
+      @(posedge clkd);
+      #0.1;
+    end
+    check(wrong == 0, $sformatf("%s: %0d of the first 8 codes after cal_done were not %0d",
+                                run, wrong, ideal_code(HELD)));
+  endtask
+
   task automatic check_conversions();
     int worst;
     worst = 0;
@@ -262,8 +340,7 @@ module adc6_logic_tb;
       @(posedge clkd);
       @(posedge clkd);
       #0.1;
-      expected = int'($floor(vin_normal / 12.5)) + 32;
-      expected = expected < 0 ? 0 : (expected > 63 ? 63 : expected);
+      expected = ideal_code(vin_normal);
       error    = int'(d) - expected;
       if (error < 0)
         error = -error;
@@ -300,6 +377,7 @@ module adc6_logic_tb;
     $display("cal_cycles = %0d", cycles);
     check(cal_done === 1'b1 && cycles <= LIMIT,
           $sformatf("cal_done after %0d cycles, limit %0d", cycles, LIMIT));
+    check_held_input("power-up search");
     check_codes("power-up search");
     check_conversions();
 
@@ -322,10 +400,12 @@ module adc6_logic_tb;
     repeat (97) @(posedge clkd);
     #3.1 rst_n = 1'b0;
     #0.1 check_reset_values("after a reset during the search");
+    vin_normal = HELD;
     #4.4 rst_n = 1'b1;
     wait_done(cycles);
     check(cal_done === 1'b1 && cycles <= LIMIT,
           $sformatf("second search: cal_done after %0d cycles, limit %0d", cycles, LIMIT));
+    check_held_input("search after reset");
     check_codes("search after reset");
     check_conversions();
     repeat (5) @(posedge clkd);
@@ -341,6 +421,9 @@ module adc6_logic_tb;
     check(hold_errors == 0, $sformatf("%0d changes of final codes", hold_errors));
     check(skip_timing_errors == 0, $sformatf("%0d moves of skip off the falling edge", skip_timing_errors));
     check(cal_errors == 0, $sformatf("%0d faults of cal or skip around cal_done", cal_errors));
+    check(code_checks > 100 && code_errors == 0,
+          $sformatf("%0d of %0d codes with cal_done high were not codes of the input", code_errors, code_checks));
+    check(gated_edges == 0, $sformatf("%0d edges of the search's clock after cal_done", gated_edges));
 
     $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
