@@ -41,7 +41,7 @@ xclk clk skip cal cout 0 0 0 0 0 0 cvalid others others others others others oth
 * the slice under test sits on the deadline latch's first input; the six absent coarse
 * comparators report valid just after the strobe and the fine deadline ends every conversion
 xothers others clkc vpwr 0 sg13g2_buf_1
-xslice busp busn refp refn vcm top topb trk trkb cnv cnvb clkc cal cout coutb cvalid
+xslice busp busn refp refn vcm top topb trk trkb cnv cnvb clkc cal outp outn cvalid cout
 + trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vpwr 0 coarse_slice i={slice}
 
 * logic in d_cosim, reset released at the time release

@@ -30,6 +30,8 @@ SINE_PERIODS = 2
 LEVEL_CHUNKS = 4
 SINE_CHUNKS = 2
 WARMUP_CYCLES = 2
+# ngspice's own transient tolerance, which d_cosim devices would otherwise cut to 1
+XTRTOL = 7
 LEVELS_ABOVE = ["circuits/coarse_slice.spice", "circuits/fine_slice.spice", "circuits/adc6_core.spice"]
 DECKS = ["benches/coarse_search.sp", "benches/fine_search.sp", "benches/core_run.sp"]
 RTL = ["rtl/clock_gate.sv", "rtl/sar_trim.sv", "rtl/cal_search.sv", "rtl/encoder.sv", "rtl/adc6_logic.sv"]
@@ -107,7 +109,7 @@ def prepare(env, folder, stimulus):
     osdi = kit() / "libs.tech/ngspice/osdi"
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-        + f"set xtrtol={env['xtrtol']}\n"
+        + f"set xtrtol={XTRTOL}\n"
         + "".join(f"osdi {osdi / model}\n" for model in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]))
 
 
@@ -115,14 +117,17 @@ def run_deck(folder, deck, timeout_minutes=60):
     """Runs one deck in its folder; returns the log and the CPU seconds that ngspice used."""
     log = folder / "run.log"
     with open(log, "w") as stream:
+        # the run folder's .spiceinit must win over the one that signoff points ngspice to
         process = Timed(["ngspice", "-b", str(ROOT / deck)], cwd=folder, stdout=stream,
-                                   stderr=subprocess.STDOUT)
+                        stderr=subprocess.STDOUT, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
         try:
             process.wait(timeout=timeout_minutes * 60)
         except subprocess.TimeoutExpired:
             process.kill()
             fail(f"{folder.name} ran past {timeout_minutes} minutes")
     text = log.read_text(errors="replace")
+    if f"Override trtol to {XTRTOL}" not in text:
+        fail(f"{folder.name} did not take xtrtol = {XTRTOL} from its .spiceinit")
     if process.returncode != 0 or "simulation interrupted" in text or "Transient solution failed" in text:
         tail = "\n".join(text.splitlines()[-20:])
         fail(f"{folder.name} failed (exit {process.returncode}); log tail:\n{tail}")
@@ -308,7 +313,6 @@ def main():
     env = environment()
     folder = env["folder"]
     env["kit_cells"] = kit_cells(folder, env["netlist"])
-    env["xtrtol"] = int(os.environ.get("CONVERTER_XTRTOL", "7"))
     typical = env["corner"] == "typical"
     if not typical and "--corners" not in sys.argv[1:] + os.environ.get("CONVERTER_ARGS", "").split():
         fail(f"not run at the {env['corner']} corner yet; make converter-corners runs it")

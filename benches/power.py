@@ -30,7 +30,7 @@ def analog(env, folder):
     amplitude = 0.4 - 0.5 * 0.0125
     sources = [f"vip ip 0 sin(0.6 {amplitude / 2:.6g} {frequency:.6g})",
                f"vin in 0 sin(0.6 {-amplitude / 2:.6g} {frequency:.6g})"]
-    table, seconds = converter.core_run(env, folder, [32] * 14, sources, CYCLES)
+    table, seconds = converter.core_run(env, folder, [32] * 14, sources, CYCLES + 1)
     start = SKIPPED * period
     stop = CYCLES * period
     watts = supply_power(table, {"i_vpwr": env["vdd"], "i_vrp": env["vrefp"], "i_vrn": env["vrefn"]}, start, stop)
@@ -45,7 +45,6 @@ def main():
     env = converter.environment()
     folder = env["folder"]
     env["kit_cells"] = converter.kit_cells(folder, env["netlist"])
-    env["xtrtol"] = 7
     core, toggles, seconds = analog(env, folder / "analog")
     gates, _ = logic_power_mw(folder / "logic", toggles)
     print("power: comparator output toggles a cycle " + " ".join(f"{k}={v:.2f}" for k, v in toggles.items()))

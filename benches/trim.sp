@@ -32,7 +32,7 @@ vtrimb3 trimb3 0 {vdd*(1 - floor(code/8) + 2*floor(code/16))}
 vtrimb2 trimb2 0 {vdd*(1 - floor(code/4) + 2*floor(code/8))}
 vtrimb1 trimb1 0 {vdd*(1 - floor(code/2) + 2*floor(code/4))}
 vtrimb0 trimb0 0 {vdd*(1 - code + 2*floor(code/2))}
-xdut inp inn clk cal outp outn valid dp dn trim5 trim4 trim3 trim2 trim1 trim0
+xdut inp inn clk cal outp outn valid fired dp dn trim5 trim4 trim3 trim2 trim1 trim0
 + trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd 0 cmp
 .ends
 

@@ -20,19 +20,19 @@ xclk clk skip cal co1 co2 co3 co4 co5 co6 co7 cv1 cv2 cv3 cv4 cv5 cv6 cv7 fv1 fv
 + top topb trk trkb cnv cnvb kl k1 k2 k3 k4 k5 k6 k7 kb1 kb2 kb3 kb4 kb5 kb6 kb7 clkc clkf clkd vdd vss clkgen
 
 * coarse comparators, thresholds (i - 4) x 100 mV
-xc1 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal co1 cn1 cv1
+xc1 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal out1 cn1 cv1 co1
 + tc1_5 tc1_4 tc1_3 tc1_2 tc1_1 tc1_0 tcb1_5 tcb1_4 tcb1_3 tcb1_2 tcb1_1 tcb1_0 vdd vss coarse_slice i=1
-xc2 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal co2 cn2 cv2
+xc2 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal out2 cn2 cv2 co2
 + tc2_5 tc2_4 tc2_3 tc2_2 tc2_1 tc2_0 tcb2_5 tcb2_4 tcb2_3 tcb2_2 tcb2_1 tcb2_0 vdd vss coarse_slice i=2
-xc3 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal co3 cn3 cv3
+xc3 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal out3 cn3 cv3 co3
 + tc3_5 tc3_4 tc3_3 tc3_2 tc3_1 tc3_0 tcb3_5 tcb3_4 tcb3_3 tcb3_2 tcb3_1 tcb3_0 vdd vss coarse_slice i=3
-xc4 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal co4 cn4 cv4
+xc4 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal out4 cn4 cv4 co4
 + tc4_5 tc4_4 tc4_3 tc4_2 tc4_1 tc4_0 tcb4_5 tcb4_4 tcb4_3 tcb4_2 tcb4_1 tcb4_0 vdd vss coarse_slice i=4
-xc5 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal co5 cn5 cv5
+xc5 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal out5 cn5 cv5 co5
 + tc5_5 tc5_4 tc5_3 tc5_2 tc5_1 tc5_0 tcb5_5 tcb5_4 tcb5_3 tcb5_2 tcb5_1 tcb5_0 vdd vss coarse_slice i=5
-xc6 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal co6 cn6 cv6
+xc6 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal out6 cn6 cv6 co6
 + tc6_5 tc6_4 tc6_3 tc6_2 tc6_1 tc6_0 tcb6_5 tcb6_4 tcb6_3 tcb6_2 tcb6_1 tcb6_0 vdd vss coarse_slice i=6
-xc7 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal co7 cn7 cv7
+xc7 busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal out7 cn7 cv7 co7
 + tc7_5 tc7_4 tc7_3 tc7_2 tc7_1 tc7_0 tcb7_5 tcb7_4 tcb7_3 tcb7_2 tcb7_1 tcb7_0 vdd vss coarse_slice i=7
 
 * residue

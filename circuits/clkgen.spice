@@ -54,17 +54,12 @@ xcs0 cnv_n cnv vdd vss sg13g2_inv_8
 xcs1 clkc cnv_n vdd vss sg13g2_inv_16 m=2
 
 * coarse deadline
-* in calibration the searched comparator sits within a trim step of its threshold and
-* decides slowly, and the cycle after a judged conversion is always skipped, so cal adds
-* about 0.8 ns to this deadline and 0.4 ns to the fine one
-xcal cal_n cal vdd vss sg13g2_inv_1
+* the same in calibration and conversion: a comparator that decides late counts as not
+* fired in both, so the search trims that margin out of its threshold
 xcd0 coarse_d0 clkc vdd vss sg13g2_dlygate4sd3_1
 xcd1 coarse_d1 coarse_d0 vdd vss sg13g2_dlygate4sd1_1
 xcd2 coarse_d2 coarse_d1 vdd vss sg13g2_buf_1
-xcd4 coarse_l0 coarse_d2 vdd vss sg13g2_dlygate4sd3_1
-xcd5 coarse_l1 coarse_l0 vdd vss sg13g2_dlygate4sd3_1
-xcd6 coarse_dead_n coarse_l1 cal_n coarse_d2 vdd vss sg13g2_o21ai_1
-xcd3 coarse_dead coarse_dead_n vdd vss sg13g2_inv_4
+xcd3 coarse_dead coarse_d2 vdd vss sg13g2_buf_4
 
 * coarse capture
 * the window closes on all_valid or the deadline; both rise only while clkc is high and
@@ -138,6 +133,11 @@ xfs3 clkf strobe_f_n vdd vss sg13g2_inv_16 m=2
 xfs4 clkf_g strobe_f_n vdd vss sg13g2_inv_8
 
 * fine deadline
+* an undecided fine comparator keeps its last output, which in calibration would hand the
+* search the previous trial's decision; the searched comparator sits within a trim step of
+* its threshold and decides slowly, and the cycle after a judged conversion is always
+* skipped, so cal adds about 0.4 ns here
+xcal cal_n cal vdd vss sg13g2_inv_1
 xfd0 fine_d0 clkf vdd vss sg13g2_dlygate4sd3_1
 xfd3 fine_l0 fine_d0 vdd vss sg13g2_dlygate4sd3_1
 xfd4 fine_dl_n fine_l0 cal_n fine_d0 vdd vss sg13g2_o21ai_1

@@ -1,5 +1,5 @@
 * cmp
-.subckt cmp inp inn clk cal outp outn valid dp dn trim5 trim4 trim3 trim2 trim1 trim0
+.subckt cmp inp inn clk cal outp outn valid fired dp dn trim5 trim4 trim3 trim2 trim1 trim0
 + trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd vss
 
 * input pair
@@ -110,29 +110,23 @@ xresetbottomn0 bottomn0 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.
 * the matching half unit always stays in
 xhalfn vdd banklown cap_cmim w=1.15u l=1.15u
 
-* valid
-* high once the sr latch output agrees with its set input, so outp and outn have settled
-* when valid rises and a capture on valid never takes the previous decision
-xvalidpa validn setp pullup vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xvalidpb validn outp pullup vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xvalidpc pullup setn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xvalidpd pullup outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xvalidna validn setp stackp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xvalidnb stackp outp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xvalidnc validn setn stackn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xvalidnd stackn outn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* drives the clock generator's valid input and its wiring, about 10 fF
-xvalidp valid validn vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xvalidn valid validn vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* valid and fired
+* valid is high once either latch node has fallen, and fired once latn has, so both come
+* one gate after the decision; the sr latch output follows two gates later
+* pmos long enough to switch before the latch nodes reach 0.4 V at the slow corner
+xvalidpn valid latn vdd vdd sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xvalidpp valid latp vdd vdd sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xvalidnn valid latn stack vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xvalidnp stack latp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * sr latch
 * minimum inverters keep the nor latch, whose load depends on its state, off the latch nodes
-xbufferpn setp latn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbufferpp setp latn vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xbufferpn fired latn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbufferpp fired latn vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xbuffernn setn latp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xbuffernp setn latp vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xnorp outp setn outn vdd vss sg13g2_nor2_1
-xnorn outn setp outp vdd vss sg13g2_nor2_1
+xnorn outn fired outp vdd vss sg13g2_nor2_1
 
 * wire loads
 xwireinp inp vss cparasitic c=1f
@@ -144,6 +138,7 @@ xwiredn dn vss cparasitic c=2f
 xwireoutp outp vss cparasitic c=1.5f
 xwireoutn outn vss cparasitic c=1.5f
 xwirevalid valid vss cparasitic c=1.5f
+xwirefired fired vss cparasitic c=1.5f
 xwiretrim5 trim5 vss cparasitic c=1f
 xwiretrim4 trim4 vss cparasitic c=1f
 xwiretrim3 trim3 vss cparasitic c=1f

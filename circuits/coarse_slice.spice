@@ -1,5 +1,5 @@
 * coarse_slice
-.subckt coarse_slice busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal outp outn valid
+.subckt coarse_slice busp busn vrefp vrefn vcm top topb trk trkb cnv cnvb clkc cal outp outn valid fired
 + trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd vss params: i=4
 
 * split sampling capacitors, unit 10 fF
@@ -93,10 +93,10 @@ xpsn gn topb vcm vcm sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u p
 
 * comparator
 * the p-side array falls with vinp, so it drives inn: outp is high above the threshold
-xcmp gn gp clkc cal outp outn valid dp dn trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd vss cmp
+xcmp gn gp clkc cal outp outn valid fired dp dn trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd vss cmp
 
-* wiring to the encoder and the cdac
-xwop outp vss cparasitic c=5f
-xwon outn vss cparasitic c=5f
+* wiring to the clock generator, which latches fired once valid is high; the sr latch
+* outputs stay local
 xwv valid vss cparasitic c=5f
+xwf fired vss cparasitic c=5f
 .ends coarse_slice

@@ -254,9 +254,39 @@ cmp: valid rose before the SR latch output
    late was captured with its previous decision. In the converter's coarse
    searches at typical every decision arrived one conversion late and the
    codes ran to 63 or 15 (coarse search decks, 2026-12-20).
-   Fix: valid is high only once the SR latch output agrees with its set
-   input, an AOI22 and an inverter of the block's own, so a captured decision
-   is always the current one.
+   First fix: valid high only once the SR latch output agrees with its set
+   input. Valid then came 0.73 to 0.78 ns after clkc whenever the SR latch
+   had to flip, against 0.39 to 0.45 ns when it kept its state, past the
+   coarse deadline, and the first sine samples lost one or two coarse
+   decisions (core run at typical, 2026-12-20).
+   Fix: the comparator brings out fired, the inverted latch node that also
+   sets the SR latch, and the clock generator latches fired once valid is
+   high. Both come one gate after the decision. The SR latch outputs serve
+   the fine comparators, whose outputs the encoder reads a cycle later.
+
+clkgen: coarse decision latches did not clear
+   Cause: the latches cleared between cnv and clkc, two inverters apart. In
+   the converter's lean coarse deck, where cnv is lightly loaded, that
+   pulse was too short, the latch kept a fired decision and the search ran
+   to code 63 (coarse search deck at typical, 2026-12-20). The clkgen bench
+   had not seen it because every conversion there fired the same
+   comparators.
+   Fix: the clear lasts from cnv until a delay cell past clkc, still before
+   any comparator can decide, and the clkgen bench now changes the
+   decisions from one conversion to the next.
+
+clkgen: calibration decisions near the threshold
+   Cause: a searched comparator sits within a trim step of its threshold,
+   so it decides slowly. An undecided fine comparator keeps its last output
+   at the fine deadline, which hands the search the previous trial's
+   decision. A longer coarse deadline in calibration only would move the
+   coarse thresholds instead, because in conversion a comparator that
+   decides after the deadline counts as not fired: with it, the static
+   levels just above each coarse threshold came out one or two codes low
+   (converter at typical, 2026-12-20).
+   Fix: cal lengthens the fine deadline by about 0.4 ns. The coarse
+   deadline is the same in both modes, so the margin it costs is trimmed
+   out of each coarse threshold by the search.
 
 clkgen: minimum-size kit gates
    Cause: clk to clkc took 1.9 ns at the slow corner. There a kit gate costs

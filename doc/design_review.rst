@@ -273,7 +273,10 @@ bench's core deck. Its findings are numbered on from the plan's review.
      - The trim bench fed the comparators' common mode through an ideal
        buffer, and benches named the kit by a fixed path.
      - low
-     - See the trim bench and the converter's setup files.
+     - The trim bench sets the comparators' common mode with a source of its
+       own at the unloaded vcm block's level. The converter and power
+       benches read the kit from $PDK_ROOT and take models and cells from
+       signoff.
      - Reading the benches; CI on a clean clone.
    * - 21
      - The power bench's drive inverters had no supply port, so the trim
