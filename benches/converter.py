@@ -113,18 +113,16 @@ def prepare(env, folder, stimulus):
         + "".join(f"osdi {osdi / model}\n" for model in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]))
 
 
-def run_deck(folder, deck, timeout_minutes=60):
-    """Runs one deck in its folder; returns the log and the CPU seconds that ngspice used."""
+def run_deck(folder, deck):
+    """Runs one deck in its folder; returns the log and the CPU seconds that ngspice used.
+
+    No wall-clock limit of its own: the bench's time-out in signoff/adc6.toml ends a hung run."""
     log = folder / "run.log"
     with open(log, "w") as stream:
         # the run folder's .spiceinit must win over the one that signoff points ngspice to
         process = Timed(["ngspice", "-b", str(ROOT / deck)], cwd=folder, stdout=stream,
                         stderr=subprocess.STDOUT, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-        try:
-            process.wait(timeout=timeout_minutes * 60)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            fail(f"{folder.name} ran past {timeout_minutes} minutes")
+        process.wait()
     text = log.read_text(errors="replace")
     if f"Override trtol to {XTRTOL}" not in text:
         fail(f"{folder.name} did not take xtrtol = {XTRTOL} from its .spiceinit")
@@ -194,7 +192,7 @@ def coarse_search(env, folder, index):
     cycles = 4 + SEARCH_CYCLES + 1
     prepare(env, folder, [f".param slice={index}"] + run_length(cycles))
     log, seconds = run_deck(folder, "benches/coarse_search.sp")
-    return code_from_bits(log, [f"code{b}" for b in range(6)], env["vdd"]), seconds, None
+    return code_from_bits(log, [f"code{b}" for b in range(6)], env["vdd"]), seconds, None, cycles
 
 
 def fine_search(env, folder):
@@ -210,7 +208,7 @@ def fine_search(env, folder):
     for instant, strobe in conversions(env, table, 4 * PERIOD):
         vin = value_at(table, "busp", instant) - value_at(table, "busn", instant)
         points.append((vin, 4, value_at(table, "resp", strobe) - value_at(table, "resn", strobe)))
-    return codes, seconds, residue_gain(points)
+    return codes, seconds, residue_gain(points), cycles
 
 
 def conversions(env, table, start):
@@ -300,13 +298,15 @@ def in_parallel(jobs):
 
 
 def search(env, folder):
-    """Trim codes of this corner, with the CPU seconds and the fine deck's residue gain."""
+    """Trim codes of this corner, with the CPU seconds, the fine deck's residue gain and the
+    clock cycles simulated on transistors (the seven coarse decks and the fine deck together)."""
     jobs = [lambda index=index: coarse_search(env, folder / f"coarse{index}", index) for index in range(1, 8)]
     jobs.append(lambda: fine_search(env, folder / "fine"))
     results = in_parallel(jobs)
-    codes = [code for code, _, _ in results[:7]] + results[7][0]
-    seconds = sum(cpu for _, cpu, _ in results)
-    return codes, seconds, results[7][2]
+    codes = [code for code, _, _, _ in results[:7]] + results[7][0]
+    seconds = sum(cpu for _, cpu, _, _ in results)
+    cycles = sum(count for _, _, _, count in results)
+    return codes, seconds, results[7][2], cycles
 
 
 def main():
@@ -317,7 +317,7 @@ def main():
     if not typical and "--corners" not in sys.argv[1:] + os.environ.get("CONVERTER_ARGS", "").split():
         fail(f"not run at the {env['corner']} corner yet; make converter-corners runs it")
 
-    codes, search_seconds, fine_gain = search(env, folder / "search")
+    codes, search_seconds, fine_gain, search_cycles = search(env, folder / "search")
     print("converter: trim codes " + " ".join(f"{name}:{code}" for name, code in zip(NAMES, codes)))
 
     jobs = []
@@ -360,6 +360,7 @@ def main():
     print(f"residue_gain = {residue_gain(residues):.4f}")
     print(f"search_residue_gain = {fine_gain:.4f}")
     print(f"coarse_attenuation = {slope(gates):.4f}")
+    print(f"search_cycles = {search_cycles}")
     print(f"cpu_search_s = {search_seconds:.1f}")
     print(f"cpu_levels_s = {level_seconds:.1f}")
 

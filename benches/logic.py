@@ -20,7 +20,7 @@ def main():
                                    str(ROOT / "tests/logic/adc6_logic_tb.sv")], capture_output=True, text=True)
         if compiled.returncode != 0:
             sys.exit(f"logic: iverilog failed\n{compiled.stderr}")
-        run = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=600, cwd=folder)
+        run = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, cwd=folder)
     cycles = re.search(r"^cal_cycles = (\d+)$", run.stdout, re.M)
     if run.returncode != 0 or not cycles:
         sys.exit(f"logic: the bench failed or printed no cycle count\n{run.stdout[-3000:]}{run.stderr[-2000:]}")

@@ -42,14 +42,12 @@ def kit():
     return paths
 
 
-def run(command, folder, what, timeout=600):
+def run(command, folder, what):
     if shutil.which(command[0]) is None:
         raise LogicPowerError(f"{what}: {command[0]} is not on PATH")
     environment = dict(os.environ, TMPDIR="/tmp")
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=timeout, env=environment)
-    except subprocess.TimeoutExpired as error:
-        raise LogicPowerError(f"{what}: timed out after {timeout} s") from error
+    # no wall-clock limit here: the bench's time-out in signoff/adc6.toml ends a hung run
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder, env=environment)
     log = done.stdout + done.stderr
     (Path(folder) / f"{what}.log").write_text(log)
     if done.returncode != 0:

@@ -25,7 +25,7 @@ def run_bench(tmp_path, top, parameters=()):
     )
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
 
-    run = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    run = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, cwd=tmp_path)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     assert "ERROR" not in log and "FATAL" not in log, log
@@ -61,7 +61,7 @@ def test_logic_synthesises_without_latches(tmp_path):
     liberty = logic_power.kit()["liberty"]
     script = "read_liberty -lib {}; read_slang {} --top adc6_logic; synth -top adc6_logic; check -assert; stat".format(
         liberty, " ".join(map(str, RTL)))
-    run = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=300, cwd=tmp_path,
+    run = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, cwd=tmp_path,
                          env=dict(os.environ, TMPDIR="/tmp"))
     log = run.stdout + run.stderr
     assert run.returncode == 0, log[-4000:]
