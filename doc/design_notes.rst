@@ -18,6 +18,39 @@ about 16 s a converting cycle. With ``reltol=1e-4`` the same clkgen run took
 twice as many iterations. The PSP devices dominate: matrix load took 93% of
 the analysis time. The bench budget follows from this rate (see below).
 
+CPU of each bench
+-----------------
+
+CPU seconds of each bench at each corner, user plus system time of
+``signoff sim signoff/adc6.toml BENCH --corner CORNER`` and all its children
+(``/usr/bin/time``), one ngspice thread a run, at commit 6162236 (converter)
+and in the work tree that became commit febd100 (the others), 2026-12-20, on
+the 8-core machine of this workplace. The converter's own split is what it
+prints (cpu_search_s, cpu_levels_s, cpu_sine_s); its search stage is seven
+coarse decks of about 85 s each and the fine deck of about 930 s.
+
+========== ======== ======= ======= ==========================================
+bench      typical  slow    fast    note
+========== ======== ======= ======= ==========================================
+converter  4064     --      --      search 1551, levels 1669, sine 844; at
+                                    slow and fast it stops at once (not run
+                                    in CI, signoff/pending)
+power      238      --      --      one core run of 13 cycles and the logic's
+                                    gate-level run
+trim       91       81      74
+settle     53       71      44
+clkgen     30       34      26
+standby    11       14      12
+logic      1.5      --      --      no corners
+========== ======== ======= ======= ==========================================
+
+The planted fault reruns the standby bench (16 s of wall time in CI's run of
+commit aa684ab). Sum: about 4,890 s, or 82 CPU-minutes, for the whole sign-off run, against
+the 200 CPU-minutes that two cores finish in CI's 120 minutes. On two cores
+the converter's longest chain is the fine deck (about 15 minutes) followed
+by six core chunks of about 7 minutes each, so about 37 minutes of wall
+time.
+
 Failures
 --------
 
@@ -67,7 +100,8 @@ CI cannot hold the core's own serial search
    side on transistor copies of the slices, each on its own ladder tap pair
    and (fine) cdac, in 20 cycles, and then runs the sine and the 64 levels on
    adc6_core in parallel chunks loaded with those codes. The core's own
-   serial search stays a make target (``make converter-full``), not yet run.
+   serial search stayed a make target (``make converter-full``), never run
+   and removed in the second cut.
    The search stage took 33 minutes of one core at typical on a loaded
    machine.
 
@@ -360,3 +394,47 @@ logic power: activity on port pins only
    activity for the rest.
    Fix: the netlist is written with plain generated names, the cells' pins
    are dumped, and the power script fails if any pin has no activity.
+
+Converter at typical: sine error 12 LSB (attempt 2 of conversion_typical)
+   Cause: with the light comparator the residue gain reached 0.744 (core)
+   and 0.752 (fine deck), but valid still waited for the SR latch and the
+   coarse deadline was longer in calibration, so the first sine samples lost
+   coarse decisions and the levels just above each coarse threshold came out
+   one or two codes low: worst sine error 12 LSB, static error 2 LSB, 9
+   missing codes (converter at typical in the work tree before commit
+   6162236, 2026-12-20; CPU search 2641 s, levels 2181 s, sine 1111 s).
+   Fix: fired and one coarse deadline in both modes (the entries above).
+
+Converter at typical: conversion_typical met (attempt 3)
+   Result: worst sine code error 1 LSB over 33 samples, worst static error
+   1 LSB, residue gain 0.7465 in the core and 0.7524 in the fine deck, trim
+   codes c1 to c7 38 32 27 23 19 15 11 and f1 to f7 36 35 34 33 32 30 29
+   (``signoff sim signoff/adc6.toml converter --corner typical`` at commit
+   6162236, 2026-12-20).
+
+Converter: one code missing above each coarse threshold
+   Seen: 7 missing codes (8, 16, 24, 33, 42, 50, 58) in the same run. Below
+   0 V the level 6.25 mV above a coarse threshold reads as the segment
+   below (the coarse threshold sits 6 to 12 mV high); above 0 V fine 1
+   reads 0 at 18.7 mV into segments 4 to 7 (about 6 mV high), while in
+   segment 3 it fires at a residue 0.6 mV lower. The residue itself is
+   within 1.1 mV of G (vin - (100 k - 350 mV)) in segments 3 to 5 at the
+   fine strobe. Rerunning the chunk of codes 32 to 47 in descending order
+   (the run's own deck and stimulus files, levels reversed) gave the same
+   codes except at 6.24 mV, where coarse 4 fired after a fired conversion
+   and not after one that did not: coarse 4's threshold sits inside a
+   one-cycle memory band of the comparator.
+   Likely causes, not yet separated: the coarse comparators' input-referred
+   trim step, which the coarse attenuation at the moment of decision (0.20
+   at clkc's 10% point, 0.52 at its 50% point) makes two to five times the
+   1.88 mV step at the gates; loads and reference disturbance that the lean
+   coarse decks lack (one slice, no cdac, no decoupling); and the
+   comparator's memory of its last decision.
+   Status: missing_codes stays in signoff/pending with 7 codes at typical,
+   after three recorded attempts (35, 9, 7).
+
+Converter: xtrtol
+   The chunk of codes 32 to 47 was rerun from the same run's files with
+   ``set xtrtol=1`` in place of 7: the same 16 codes and residues within
+   0.06 mV at the fine strobes, at 679 s of CPU against 337 s for the
+   descending-order rerun of the same length with xtrtol = 7 (2026-12-20). The converter decks keep 7.

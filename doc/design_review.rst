@@ -172,14 +172,14 @@ Second review
        in one transient, about an hour a corner, so CI could not meet its
        time.
      - medium
-     - In CI the fourteen sar_trim units run side by side on transistor
-       copies of the slices, each on its own ladder taps and (fine) cdac, in
-       17 cycles. The sine and the 64 levels then run on adc6_core in
-       parallel chunks loaded with those codes, with the encoder in d_cosim.
-       The core's own 182-cycle search is the make target converter-full.
-     - CI's wall time, recorded in the README. The converter at the slow and
-       fast corners and the full serial search are make targets with no
-       recorded run yet (signoff/pending).
+     - In CI each coarse comparator is searched in a deck of its own slice
+       (18 cycles) and the fine comparators in sequence on one deck of the
+       whole fine section (97 cycles). The sine and the 64 levels then run
+       on adc6_core in parallel chunks loaded with those codes, with the
+       encoder in d_cosim.
+     - The CPU table in doc/design_notes.rst. The converter at the slow and
+       fast corners (make converter-corners) and the core's own serial
+       search (no deck yet) have no recorded run (signoff/pending).
 
 Review of the first cut
 -----------------------
@@ -217,9 +217,11 @@ bench's core deck. Its findings are numbered on from the plan's review.
        unit floating, while the encoder later counted its output. Near 0 V
        the code was 3 to 4 codes off, and near +300 mV 6 to 7.
      - high
-     - The coarse deadline latch captures each decision ANDed with its
-       valid. The cdac and the encoder take the same latched bits, so an
-       undecided comparator counts as not fired in both.
+     - The coarse deadline latch captures each comparator's fired output
+       (one gate after its latch node) once its valid is high, at the same
+       deadline in calibration and conversion. The cdac and the encoder
+       take the same latched bits, so an undecided comparator counts as not
+       fired in both.
      - The clkgen bench checks the captured bits. The converter bench's DC
        inputs at +-1, +-10 and +-40 uV around 0 V and just below +300 mV
        at the slow corner are not built yet (signoff/pending).
@@ -228,8 +230,10 @@ bench's core deck. Its findings are numbered on from the plan's review.
        residue gain was 0.28 against 0.78 and the fine section resolved
        about four codes a segment.
      - high
-     - An input pair near 1 um2 a side, at most 8 fF of input load during a
-       decision, and a drain node that the trim bank dominates.
+     - An input pair of 4.5/0.22 um with two fingers, about 10.5 fF of
+       input load during a decision (the plan's 8 fF is out of reach at
+       the offset budget, doc/design_notes.rst), and a drain node that a
+       split trim bank dominates. Residue gain 0.7465 at typical.
      - converter.residue_gain and converter.coarse_attenuation (converter
        bench); static_levels; missing_codes.
    * - 16
@@ -290,8 +294,11 @@ bench's core deck. Its findings are numbered on from the plan's review.
        cut's break-before-make chain onto 0.75 pF of trk left a track window
        of 0.7 to 1.4 ns at the slow corner.
      - high
-     - Deadlines at clkc + 0.8 ns and clkf + 0.8 ns, dedicated drivers and
-       one gate of break before make from the end of conversion to trk.
+     - A coarse capture at clkc + 1.0 ns, a fine deadline that cal
+       lengthens by about 0.4 ns, dedicated drivers and one gate of break
+       before make from the end of conversion to trk. The track window is
+       2.55 ns at typical and 1.42 ns at slow, where it and done_to_track
+       are still missed (signoff/pending).
      - clkgen bench (done_to_track, track_window) at every corner.
    * - 23
      - Range counted over 31 steps a side at slow and a 1.8 mV step at fast

@@ -25,42 +25,43 @@ Calibration", sections 3 and 4.
 
 ## Results
 
-Figures from `signoff sim signoff/adc6.toml BENCH --corner CORNER` in the work
-tree at commit f2a0443 on 2026-12-19 (schematic, transistors); the slow and
-fast figures of trim, settle and standby are from `bash .ci/run` in a fresh
-clone of commit d53f6be on the same day, which printed the typical figures of
-those benches unchanged. CI's own run prints every row again, and `signoff/pending` lists
-what is not met or not built.
+Figures from `signoff sim signoff/adc6.toml BENCH --corner CORNER` on
+2026-12-20 (schematic, transistors): the converter at commit 6162236, the
+other benches in the work tree that became commit febd100 (which changed no
+circuit or deck). CI's own run prints every row again, and `signoff/pending`
+lists what is not met or not built.
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| conversion_typical (sine, worst code error) | 1 LSB | 6 | | | missed (pending) |
-| static_levels (64 code centres) | 1 LSB | 4 | not run | not run | missed (pending) |
-| missing_codes | 0 | 35 | not run | not run | missed (pending) |
-| trim_range | 35 mV at least | 49.4 | 43.0 | 54.6 | met on the schematic |
-| trim_step | 2.5 mV at most | 1.84 | 1.62 | 2.00 | met on the schematic |
-| settle_error | 0.5 mV | 0.052 | 0.319 | 0.087 | met |
-| ladder_standby | 1 uA | 0.0085 | 0.0008 | 0.338 | met |
-| power | 4.5 mW | 4.24 | | | met |
-| calibration_cycles (logic bench) | 200 | 186 | | | met |
+| conversion_typical (sine, worst code error) | 1 LSB at most | 1 | | | met |
+| static_levels (64 code centres) | 1 LSB at most | 1 | not run | not run | met at typical; pending at slow and fast |
+| missing_codes | 0 | 7 | not run | not run | missed (pending) |
+| trim_range | 35 mV at least | 52.0 | 44.2 | 63.3 | met on the schematic |
+| trim_step | 2.5 mV at most | 1.88 | 1.63 | 2.27 | met on the schematic |
+| settle_error | 0.5 mV at most | 0.052 | 0.319 | 0.087 | met |
+| ladder_standby | 1 uA at most | 0.0085 | 0.0008 | 0.338 | met |
+| power | 4.5 mW at most | 3.02 | | | met |
+| calibration_cycles (logic bench) | 200 at most | 188 | | | met |
+| track_window (project row) | 1.6 ns at least | 2.55 | 1.42 | 3.03 | missed at slow (pending) |
+| done_to_track (project row) | 0.8 ns at most | 0.64 | 0.98 | 0.48 | missed at slow (pending) |
 | threshold_error, sndr, model_agreement, logic_bench, reset_test, flow rows | | | | | not built (pending) |
 
-Printed alongside: trim.range_cbi_mv 39.6 (typical) and 34.1 (slow, against
-the plan's 40 mV design target); settle.switch_drop_mv 0.26, 0.38 and 0.22;
-converter.residue_gain 0.28 (typical); power.analog_mw 2.36 and power.logic_mw
-1.88. The converter's trim codes at typical came from its search stage:
-coarse 12, 16, 23, 31, 40, 46, 50 and fine 29, 30, 31, 32, 34, 35, 36.
+Printed alongside: trim.range_cbi_mv 46.1, 39.0 and 56.5 (typical, slow,
+fast); settle.switch_drop_mv 0.26, 0.38 and 0.22; converter.residue_gain
+0.7465 and converter.search_residue_gain 0.7524 (typical); power.analog_mw
+2.86 and power.logic_mw 0.166. The converter's trim codes at typical came
+from its search stage: coarse 38, 32, 27, 23, 19, 15, 11 and fine 36, 35,
+34, 33, 32, 30, 29.
 
 One slow-corner cycle of adc6_core takes about 115 s of CPU, so the
-converter runs its search as fourteen sar_trim units side by side on
-transistor copies of the slices (17 cycles) and then converts on adc6_core
-in parallel chunks. The core's own 182-cycle search (`make converter-full`)
-and the converter at the slow and fast corners (`make converter-corners`)
-are past CI's budget and have no recorded run yet. The core does not yet
-convert at the slow corner, and at typical its residue gain of 0.28 leaves
-the fine section about half its codes (doc/design_notes.rst), so the
-converter rows are not met yet.
-
+converter searches each coarse comparator in a deck of its own slice with
+the sampler, ladder and mux (18 cycles), and the seven fine comparators in
+sequence on one deck of the whole fine section (97 cycles), then converts
+64 static levels and 33 sine samples on adc6_core in six parallel chunks
+loaded with those codes. The whole sign-off run takes about 82 CPU-minutes
+(doc/design_notes.rst). The core's own serial search and the converter at
+the slow and fast corners are past CI's budget and have no recorded run
+yet.
 
 ## Use
 
