@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // The encoder alone, for converter runs that start from codes already found
-// by the search. Pins as in adc6_logic_cosim: clkd, rst_n, coarse 1..7,
+// by the search. Input pins: clkd, rst_n, coarse 1..7,
 // fine 1..7; output i is d[i].
 module encoder_cosim (
   input  logic [0:15] pins,
