@@ -14,6 +14,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -40,6 +41,15 @@ CORE_WAVES = ["clk", "vinp", "vinn", "busp", "busn", "top", "clkf", "resp", "res
     ["clkc", "gate4p", "gate4n", "i_vpwr", "i_vrp", "i_vrn"]
 FINE_WAVES = ["busp", "busn", "resp", "resn", "top", "clkf", "sel0", "sel1", "sel2", "sel3", "skip"]
 NAMES = [f"c{i}" for i in range(1, 8)] + [f"f{j}" for j in range(1, 8)]
+
+
+class Search(NamedTuple):
+    """What one search deck returns: its trim codes, the CPU seconds of its ngspice run, the
+    residue gain measured in it (fine deck only) and the clock cycles it simulated."""
+    codes: list
+    seconds: float
+    residue_gain: float | None
+    cycles: int
 
 
 def fail(message):
@@ -192,7 +202,7 @@ def coarse_search(env, folder, index):
     cycles = 4 + SEARCH_CYCLES + 1
     prepare(env, folder, [f".param slice={index}"] + run_length(cycles))
     log, seconds = run_deck(folder, "benches/coarse_search.sp")
-    return code_from_bits(log, [f"code{b}" for b in range(6)], env["vdd"]), seconds, None, cycles
+    return Search([code_from_bits(log, [f"code{b}" for b in range(6)], env["vdd"])], seconds, None, cycles)
 
 
 def fine_search(env, folder):
@@ -208,7 +218,7 @@ def fine_search(env, folder):
     for instant, strobe in conversions(env, table, 4 * PERIOD):
         vin = value_at(table, "busp", instant) - value_at(table, "busn", instant)
         points.append((vin, 4, value_at(table, "resp", strobe) - value_at(table, "resn", strobe)))
-    return codes, seconds, residue_gain(points), cycles
+    return Search(codes, seconds, residue_gain(points), cycles)
 
 
 def conversions(env, table, start):
@@ -303,10 +313,9 @@ def search(env, folder):
     jobs = [lambda index=index: coarse_search(env, folder / f"coarse{index}", index) for index in range(1, 8)]
     jobs.append(lambda: fine_search(env, folder / "fine"))
     results = in_parallel(jobs)
-    codes = [code for code, _, _, _ in results[:7]] + results[7][0]
-    seconds = sum(cpu for _, cpu, _, _ in results)
-    cycles = sum(count for _, _, _, count in results)
-    return codes, seconds, results[7][2], cycles
+    codes = [code for result in results for code in result.codes]
+    return Search(codes, sum(result.seconds for result in results), results[7].residue_gain,
+                  sum(result.cycles for result in results))
 
 
 def main():

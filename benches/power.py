@@ -30,6 +30,7 @@ def analog(env, folder):
     amplitude = 0.4 - 0.5 * 0.0125
     sources = [f"vip ip 0 sin(0.6 {amplitude / 2:.6g} {frequency:.6g})",
                f"vin in 0 sin(0.6 {-amplitude / 2:.6g} {frequency:.6g})"]
+    # one cycle past the window, so that its end lies inside the simulation
     table, seconds = converter.core_run(env, folder, [32] * 14, sources, CYCLES + 1)
     start = SKIPPED * period
     stop = CYCLES * period

@@ -21,7 +21,7 @@ the analysis time. The bench budget follows from this rate (see below).
 CPU of each bench
 -----------------
 
-CPU seconds of each bench at each corner, user plus system time of
+CPU seconds of each bench at each corner alone, user plus system time of
 ``signoff sim signoff/adc6.toml BENCH --corner CORNER`` and all its children
 (``/usr/bin/time``), one ngspice thread a run, at commit 6162236 (converter)
 and in the work tree that became commit febd100 (the others), 2026-12-20, on
@@ -44,12 +44,35 @@ standby    11       14      12
 logic      1.5      --      --      no corners
 ========== ======== ======= ======= ==========================================
 
-The planted fault reruns the standby bench (16 s of wall time in CI's run of
-commit aa684ab). Sum: about 4,890 s, or 82 CPU-minutes, for the whole sign-off run, against
-the 200 CPU-minutes that two cores finish in CI's 120 minutes. On two cores
-the converter's longest chain is the fine deck (about 15 minutes) followed
-by six core chunks of about 7 minutes each, so about 37 minutes of wall
-time.
+Sum, each bench alone: about 4,850 s, or 81 CPU-minutes. The planted fault
+reruns the standby bench (17 s of wall time in the CI run below).
+
+The last CI run, ``bash .ci/run`` in a fresh clone of commit b1d1904
+(2026-12-20, 8 cores, spec check 1607 s of wall time), ran every bench at
+once, so the deck benches shared the cores with the converter's jobs. Its
+converter and power figures are the CPU seconds that they print; signoff
+records no CPU time for a deck, so for the others the table gives the wall
+time from the run's command file to its log, an upper bound on the CPU of a
+one-thread ngspice run.
+
+========== ======== ======= ======= ==========================================
+bench      typical  slow    fast    note
+========== ======== ======= ======= ==========================================
+converter  4554     0       1       CPU: search 1903, levels 1761, sine 891;
+                                    slow and fast stop at once (wall)
+power      276      --      --      CPU of the core run (cpu_s); wall 374
+trim       185      182     181     wall, upper bound
+settle     125      173     133     wall, upper bound
+clkgen     54       60      52      wall, upper bound
+standby    22       21      21      wall, upper bound
+logic      1        --      --      wall
+========== ======== ======= ======= ==========================================
+
+Sum, with power at its wall time and the fault run: at most about 6,160 s,
+or 103 CPU-minutes, under the 480-minute bound and the 200 CPU-minutes that
+two cores finish in CI's 120 minutes. On two cores the converter's longest
+chain is the fine deck (about 15 minutes alone) followed by six core chunks
+of about 7 minutes each, so about 37 minutes of wall time.
 
 Failures
 --------

@@ -233,7 +233,8 @@ bench's core deck. Its findings are numbered on from the plan's review.
      - An input pair of 4.5/0.22 um with two fingers, about 10.5 fF of
        input load during a decision (the plan's 8 fF is out of reach at
        the offset budget, doc/design_notes.rst), and a drain node that a
-       split trim bank dominates. Residue gain 0.7465 at typical.
+       split trim bank dominates. Residue gain 0.7465 at typical (converter
+       bench at commit 6162236).
      - converter.residue_gain and converter.coarse_attenuation (converter
        bench); static_levels; missing_codes.
    * - 16
@@ -297,8 +298,9 @@ bench's core deck. Its findings are numbered on from the plan's review.
      - A coarse capture at clkc + 1.0 ns, a fine deadline that cal
        lengthens by about 0.4 ns, dedicated drivers and one gate of break
        before make from the end of conversion to trk. The track window is
-       2.55 ns at typical and 1.42 ns at slow, where it and done_to_track
-       are still missed (signoff/pending).
+       2.55 ns at typical and 1.42 ns at slow (clkgen bench at commit
+       6162236), where it and done_to_track are still missed
+       (signoff/pending).
      - clkgen bench (done_to_track, track_window) at every corner.
    * - 23
      - Range counted over 31 steps a side at slow and a 1.8 mV step at fast

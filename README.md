@@ -58,8 +58,9 @@ converter searches each coarse comparator in a deck of its own slice with
 the sampler, ladder and mux (18 cycles), and the seven fine comparators in
 sequence on one deck of the whole fine section (97 cycles), then converts
 64 static levels and 33 sine samples on adc6_core in six parallel chunks
-loaded with those codes. The whole sign-off run takes about 82 CPU-minutes
-(doc/design_notes.rst). The core's own serial search and the converter at
+loaded with those codes. The whole sign-off run takes about 81 CPU-minutes
+with each bench run alone, and at most about 103 in CI's run of commit
+b1d1904 (doc/design_notes.rst). The core's own serial search and the converter at
 the slow and fast corners are past CI's budget and have no recorded run
 yet.
 
