@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff pending bench clean converter-corners
+.PHONY: sim test pytest signoff pending bench clean converter-full crossed layout search
 
 # main job: the whole converter at typical, with its code table
 sim:
@@ -14,11 +14,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: pending
+signoff: pending layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# the drawn comparator, from the KLayout script
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/cmp.py build/layout/cmp.gds
 
 pending:
 	@echo "== signoff/pending (open items)"
@@ -33,7 +38,20 @@ bench:
 clean:
 	rm -rf build
 
-# converter at the slow and fast corners, past CI's time budget
-converter-corners:
-	CONVERTER_ARGS=--corners $(SIGNOFF) sim signoff/adc6.toml converter --corner slow
-	CONVERTER_ARGS=--corners $(SIGNOFF) sim signoff/adc6.toml converter --corner fast
+# the core's own 182-cycle search at typical, then the static levels and the sine from its codes
+converter-full:
+	CONVERTER_FULL=1 $(SIGNOFF) sim benches/full.toml converter --corner typical
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := slow_hot fast_cold slow_fast_passives fast_slow_passives
+crossed:
+	@for corner in $(CROSSINGS); do \
+		for bench in trim settle standby clkgen; do \
+			echo "== $$bench at $$corner"; \
+			$(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner | tail -4; \
+		done; \
+	done
+
+# thresholds after the search with mismatch, outside CI: make search CORNER=slow
+search:
+	$(SIGNOFF) sim benches/search.toml search --corner $(CORNER)

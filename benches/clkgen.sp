@@ -23,48 +23,78 @@ xclk clk skip cal co1 co2 co3 co4 co5 co6 co7 cv1 cv2 cv3 cv4 cv5 cv6 cv7
 + kb1 kb2 kb3 kb4 kb5 kb6 kb7 clkc clkf clkd vpwr 0 clkgen
 
 * comparators
-* no comparator decides at the 1 ns edge; at 6 ns each valid follows its strobe after
-* one to three delay gates, with coarse 4 last, and the input lies between coarse
-* thresholds 3 and 4; the fine valids come early enough that done, not the deadline,
-* ends that conversion
-* co stays high until its valid rises and then takes the decision a gate later, the
-* stale state that the capture must not take: co1..co3 stay high (fired) at 6 ns and fall
-* at 16 ns, so the latches must clear; co4..co7 fall
+* no comparator decides at the 1 ns edge; at 6 ns each decides two to five gates after its
+* strobe, with coarse 3 last, so the early close must wait for a fired latch; the fine
+* comparators decide early enough that done, not the deadline, ends that conversion
+* coarse 1..3 fire at 6 ns and not at 16 ns, so the latches must clear; 4..7 never fire
+* kit gates stand in for the latch nodes; valid and fired come from the comparator's own
+* output gates, with the wiring of the drawn cmp, so the clock generator sees their drive
+* and edges
+.subckt cmpout latn latp valid fired vdd vss
+xvalidpn valid latn vdd vdd sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xvalidpp valid latp vdd vdd sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xvalidnn valid latn stack vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xvalidnp stack latp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfiredn fired latn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfiredp fired latn vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xwv valid vss cparasitic c=0.5f
+xwf fired vss cparasitic c=0.8f
+.ends
+
 vdecide decide 0 pwl(0 0 5.5n 0 5.55n {vdd})
+vfire fire 0 pwl(0 {vdd} 14n {vdd} 14.05n 0)
+xfiren fire_n fire vpwr 0 sg13g2_inv_1
 xtc1 tapc1 clkc vpwr 0 sg13g2_buf_1
 xtc2 tapc2 tapc1 vpwr 0 sg13g2_buf_1
-xtc3 tapc3 tapc1 vpwr 0 sg13g2_dlygate4sd1_1
-vfired fired 0 pwl(0 0 14n 0 14.05n {vdd})
-vnot notfired 0 {vdd}
-
 xcna cna tapc1 decide vpwr 0 sg13g2_nand2_1
 xcnb cnb tapc2 decide vpwr 0 sg13g2_nand2_1
-xcnc cnc tapc3 decide vpwr 0 sg13g2_nand2_1
-xcv1 cv1 cna vpwr 0 sg13g2_inv_1
-xcv2 cv2 cna vpwr 0 sg13g2_inv_1
-xcv3 cv3 cnb vpwr 0 sg13g2_inv_1
-xcv4 cv4 cnc vpwr 0 sg13g2_inv_1
-xcv5 cv5 cnb vpwr 0 sg13g2_inv_1
-xcv6 cv6 cna vpwr 0 sg13g2_inv_1
-xcv7 cv7 cna vpwr 0 sg13g2_inv_1
-xco1 co1 cv1 fired vpwr 0 sg13g2_nand2_1
-xco2 co2 cv2 fired vpwr 0 sg13g2_nand2_1
-xco3 co3 cv3 fired vpwr 0 sg13g2_nand2_1
-xco4 co4 cv4 notfired vpwr 0 sg13g2_nand2_1
-xco5 co5 cv5 notfired vpwr 0 sg13g2_nand2_1
-xco6 co6 cv6 notfired vpwr 0 sg13g2_nand2_1
-xco7 co7 cv7 notfired vpwr 0 sg13g2_nand2_1
+xdca deca cna vpwr 0 sg13g2_inv_1
+xdcb decb cnb vpwr 0 sg13g2_inv_1
 
+* coarse 1..3 take fire; the slices add 5 fF on valid and fired
+xln1 latn1 deca fire vpwr 0 sg13g2_nand2_1
+xlp1 latp1 deca fire_n vpwr 0 sg13g2_nand2_1
+xln2 latn2 deca fire vpwr 0 sg13g2_nand2_1
+xlp2 latp2 deca fire_n vpwr 0 sg13g2_nand2_1
+xln3 latn3 decb fire vpwr 0 sg13g2_nand2_1
+xlp3 latp3 decb fire_n vpwr 0 sg13g2_nand2_1
+xo1 latn1 latp1 cv1 co1 vpwr 0 cmpout
+xo2 latn2 latp2 cv2 co2 vpwr 0 cmpout
+xo3 latn3 latp3 cv3 co3 vpwr 0 cmpout
+xo4 vpwr cna cv4 co4 vpwr 0 cmpout
+xo5 vpwr cna cv5 co5 vpwr 0 cmpout
+xo6 vpwr cna cv6 co6 vpwr 0 cmpout
+xo7 vpwr cna cv7 co7 vpwr 0 cmpout
+xwcv1 cv1 0 cparasitic c=5f
+xwcv2 cv2 0 cparasitic c=5f
+xwcv3 cv3 0 cparasitic c=5f
+xwcv4 cv4 0 cparasitic c=5f
+xwcv5 cv5 0 cparasitic c=5f
+xwcv6 cv6 0 cparasitic c=5f
+xwcv7 cv7 0 cparasitic c=5f
+xwco1 co1 0 cparasitic c=5f
+xwco2 co2 0 cparasitic c=5f
+xwco3 co3 0 cparasitic c=5f
+xwco4 co4 0 cparasitic c=5f
+xwco5 co5 0 cparasitic c=5f
+xwco6 co6 0 cparasitic c=5f
+xwco7 co7 0 cparasitic c=5f
+
+* fine comparators, valid only
 xfn1 fn1 clkf decide vpwr 0 sg13g2_nand2_1
 xfn2 fn2 clkf decide vpwr 0 sg13g2_nand2_1
 xfn3 fn3 clkf decide vpwr 0 sg13g2_nand2_1
-xfv1 fv1 fn1 vpwr 0 sg13g2_inv_1
-xfv2 fv2 fn1 vpwr 0 sg13g2_inv_1
-xfv3 fv3 fn1 vpwr 0 sg13g2_inv_1
-xfv4 fv4 fn3 vpwr 0 sg13g2_inv_1
-xfv5 fv5 fn3 vpwr 0 sg13g2_inv_1
-xfv6 fv6 fn3 vpwr 0 sg13g2_inv_1
-xfv7 fv7 fn2 vpwr 0 sg13g2_inv_1
+xfn4 fn4 clkf decide vpwr 0 sg13g2_nand2_1
+xfn5 fn5 clkf decide vpwr 0 sg13g2_nand2_1
+xfn6 fn6 clkf decide vpwr 0 sg13g2_nand2_1
+xfn7 fn7 clkf decide vpwr 0 sg13g2_nand2_1
+xf1 fn1 vpwr fv1 ff1 vpwr 0 cmpout
+xf2 fn2 vpwr fv2 ff2 vpwr 0 cmpout
+xf3 fn3 vpwr fv3 ff3 vpwr 0 cmpout
+xf4 vpwr fn4 fv4 ff4 vpwr 0 cmpout
+xf5 vpwr fn5 fv5 ff5 vpwr 0 cmpout
+xf6 vpwr fn6 fv6 ff6 vpwr 0 cmpout
+xf7 vpwr fn7 fv7 ff7 vpwr 0 cmpout
 
 * loads of the slices and the cdac, to be updated when those are resized
 * top plates: 2 switches in each of 7 coarse slices, 2 in the cdac
@@ -83,13 +113,19 @@ xlcn low cnv low 0 sg13_lv_nmos w=0.6u l=0.13u m=56 as=0.2p ad=0.2p ps=1.88u pd=
 xlcnc low cnv low 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xlcp high cnvb high vpwr sg13_lv_pmos w=1.2u l=0.13u m=56 as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xlcpc high cnvb high vpwr sg13_lv_pmos w=8u l=0.13u ng=2 m=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* comparator clock pins, 7 on each strobe: tail, 4 resets, 20 bank resets
-xlcct 0 clkc 0 0 sg13_lv_nmos w=4u l=0.26u m=7 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlccr vpwr clkc vpwr vpwr sg13_lv_pmos w=1u l=0.13u m=28 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlccb vpwr clkc vpwr vpwr sg13_lv_pmos w=0.15u l=0.13u m=140 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlcft 0 clkf 0 0 sg13_lv_nmos w=4u l=0.26u m=7 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlcfr vpwr clkf vpwr vpwr sg13_lv_pmos w=1u l=0.13u m=28 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlcfb vpwr clkf vpwr vpwr sg13_lv_pmos w=0.15u l=0.13u m=140 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* comparator clock pins, 7 on each strobe, as in cmp: tail, drain and latch resets, 4 bank
+* resets of 0.4 um, 29 bottom-plate resets of 0.15 um, and the 51 fF of clk wiring that
+* the extraction of the drawn cmp gives (layout of 2026-12-20)
+xlcct 0 clkc 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=7 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlccr vpwr clkc vpwr vpwr sg13_lv_pmos w=1u l=0.13u m=14 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlccl vpwr clkc vpwr vpwr sg13_lv_pmos w=0.4u l=0.13u m=42 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlccb vpwr clkc vpwr vpwr sg13_lv_pmos w=0.15u l=0.13u m=203 as=0.051p ad=0.0285p ps=0.98u pd=0.53u
+xlccw clkc 0 cparasitic c=357f
+xlcft 0 clkf 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=7 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlcfr vpwr clkf vpwr vpwr sg13_lv_pmos w=1u l=0.13u m=14 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlcfl vpwr clkf vpwr vpwr sg13_lv_pmos w=0.4u l=0.13u m=42 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlcfb vpwr clkf vpwr vpwr sg13_lv_pmos w=0.15u l=0.13u m=203 as=0.051p ad=0.0285p ps=0.98u pd=0.53u
+xlcfw clkf 0 cparasitic c=357f
 * cdac unit gating (kl on 14 nand inputs of 2 um nmos and 1.5 um pmos, k and kb on one
 * each) and the encoder's input on k, as the input devices of those gates
 xlkln 0 kl 0 0 sg13_lv_nmos w=2u l=0.13u m=14 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -127,7 +163,7 @@ xlcd lcd clkd vpwr 0 sg13g2_inv_4
 * end of loads
 
 .save v(clk) v(top) v(topb) v(trk) v(trkb) v(cnv) v(cnvb) v(clkc) v(clkf) v(kl)
-.save v(cv1) v(cv2) v(cv3) v(cv4) v(cv5) v(cv6) v(cv7) v(fv7)
+.save v(cv1) v(cv2) v(cv3) v(cv4) v(cv5) v(cv6) v(cv7) v(fv1) v(fv2) v(fv3) v(fv4) v(fv5) v(fv6) v(fv7)
 .save v(co1) v(co2) v(co3) v(co4) v(co5) v(co6) v(co7)
 .save v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(kb1) v(kb2) v(kb3) v(kb4) v(kb5) v(kb6) v(kb7)
 .save v(xclk.window) v(xclk.end_pos) v(xclk.done_n) v(xclk.fine_g_n)
@@ -243,7 +279,17 @@ while n lt 2
   if n eq 0
     meas tran tstart when v(xclk.end_pos)=$&half rise=1 from=$&ta to=$&tb
   else
-    meas tran tstart when v(fv7)=$&half rise=1 from=$&ta to=$&tb
+    let j = 1
+    while j le 7
+      let tv = -1e3
+      meas tran tv when v(fv$&j)=$&half rise=1 from=$&ta to=$&tb
+      if tv lt -1
+        let tstart = -1e3
+        break
+      end
+      let tstart = mx(tstart, tv)
+      let j = j + 1
+    end
     let tend = -1e3
     meas tran tend when v(xclk.done_n)=$&half fall=1 from=$&ta to=$&tb
     if tend lt -1
@@ -348,7 +394,7 @@ while n lt 4
     echo "error: no capture at edge $&n"
     let fail = 1
   end
-  let tafter = tkl + 0.1n
+  let tafter = mx(tkl, tcap) + 0.1n
   let thold = edge[n] + 5.15n
   let i = 1
   while i le 7

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import converter  # noqa: E402
+import decks  # noqa: E402
 from logic_power import logic_power_mw  # noqa: E402
 from measure.power import supply_power  # noqa: E402
 from measure.waves import MeasureError, rising_edges  # noqa: E402
@@ -25,7 +26,7 @@ SKIPPED = 4
 
 
 def analog(env, folder):
-    period = converter.PERIOD
+    period = decks.PERIOD
     frequency = converter.SINE_PERIODS / (converter.SINE_SAMPLES * period)
     amplitude = 0.4 - 0.5 * 0.0125
     sources = [f"vip ip 0 sin(0.6 {amplitude / 2:.6g} {frequency:.6g})",
@@ -43,9 +44,9 @@ def analog(env, folder):
 
 
 def main():
-    env = converter.environment()
+    env = decks.environment()
     folder = env["folder"]
-    env["kit_cells"] = converter.kit_cells(folder, env["netlist"])
+    env["kit_cells"] = decks.kit_cells(folder, env["netlist"])
     core, toggles, seconds = analog(env, folder / "analog")
     gates, _ = logic_power_mw(folder / "logic", toggles)
     print("power: comparator output toggles a cycle " + " ".join(f"{k}={v:.2f}" for k, v in toggles.items()))
@@ -59,4 +60,4 @@ if __name__ == "__main__":
     try:
         main()
     except MeasureError as error:
-        converter.fail(str(error))
+        decks.fail(str(error))

@@ -34,6 +34,30 @@ vtrimb1 trimb1 0 {vdd*(1 - floor(code/2) + 2*floor(code/4))}
 vtrimb0 trimb0 0 {vdd*(1 - code + 2*floor(code/2))}
 xdut inp inn clk cal outp outn valid fired dp dn trim5 trim4 trim3 trim2 trim1 trim0
 + trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd 0 cmp
+* the comparator's own wiring, estimated, on its pins; the extracted layout replaces it
+* once adc6.toml takes cmp's layout
+xwirecmpinp inp 0 cparasitic c=1f
+xwirecmpinn inn 0 cparasitic c=1f
+xwirecmpclk clk 0 cparasitic c=4f
+xwirecmpcal cal 0 cparasitic c=1f
+xwirecmpdp dp 0 cparasitic c=2f
+xwirecmpdn dn 0 cparasitic c=2f
+xwirecmpoutp outp 0 cparasitic c=1.5f
+xwirecmpoutn outn 0 cparasitic c=1.5f
+xwirecmpvalid valid 0 cparasitic c=1.5f
+xwirecmpfired fired 0 cparasitic c=1.5f
+xwirecmptrim5 trim5 0 cparasitic c=1f
+xwirecmptrim4 trim4 0 cparasitic c=1f
+xwirecmptrim3 trim3 0 cparasitic c=1f
+xwirecmptrim2 trim2 0 cparasitic c=1f
+xwirecmptrim1 trim1 0 cparasitic c=1f
+xwirecmptrim0 trim0 0 cparasitic c=1f
+xwirecmptrimb5 trimb5 0 cparasitic c=1f
+xwirecmptrimb4 trimb4 0 cparasitic c=1f
+xwirecmptrimb3 trimb3 0 cparasitic c=1f
+xwirecmptrimb2 trimb2 0 cparasitic c=1f
+xwirecmptrimb1 trimb1 0 cparasitic c=1f
+xwirecmptrimb0 trimb0 0 cparasitic c=1f
 .ends
 
 * the same around a fine slice with the largest Cbi
@@ -201,8 +225,11 @@ let low = 0.05*vdd
 let high = 0.5*vdd
 setplot
 
+* five rounds reach every bracket at the locked corners; away from them the first guesses
+* are poorer, so rounds go on while a bracket is open, up to ten
 let iteration = 0
-while iteration < 5
+let open = $slots
+while iteration < 5 | (open > 0 & iteration < 10)
 
   * inputs
   let k = 0
@@ -309,6 +336,16 @@ while iteration < 5
   end
   destroy all
   let iteration = iteration + 1
+
+  * brackets still open or wider than 0.15 mV
+  let open = 0
+  let k = 0
+  while k < $slots
+    if haslo[k] = 0 | hashi[k] = 0 | hi[k] - lo[k] gt 1.5e-4
+      let open = open + 1
+    end
+    let k = k + 1
+  end
 end
 
 * threshold by interpolation inside the final bracket, which must be narrow
@@ -351,5 +388,7 @@ echo "step_mv = $&step"
 echo "range_cbi_mv = $&rangecbi"
 echo "half_step_mv = $&halfstep"
 echo "gain_mv = $&gain"
+let middle = millivolt[32]
+echo "threshold_code32_mv = $&middle"
 .endc
 .end

@@ -37,78 +37,80 @@ xresetlatp latp clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1
 * The bank nodes reset to the drain node, not to vdd, so each scaling capacitor starts every
 * decision empty however short the reset. Reset to vdd, the 105 fF recharges through the
 * drain reset for nanoseconds and the threshold follows.
-xscalehighp dp bankhighp cap_cmim w=8.31u l=8.31u
-xscalelowp dp banklowp cap_cmim w=3.30u l=3.30u
+* Every bank node is on the top plates of its capacitors, so one topmetal1 plate carries it,
+* and the drain and switched nodes are on metal5 bottom plates.
+xscalehighp bankhighp dp cap_cmim w=8.31u l=8.31u
+xscalelowp banklowp dp cap_cmim w=3.30u l=3.30u
 xfixedlowp banklowp vss cap_cmim w=3.69u l=3.69u
 xresethighp bankhighp clk dp vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xresetlowp banklowp clk dp vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * units are the smallest cmim that meets the area rule, switches and bottom-plate resets
 * 0.15 um with m equal to the bit weight and drains shared
-xunitp5_0 bottomp5 bankhighp cap_cmim w=1.15u l=1.15u
-xunitp5_1 bottomp5 bankhighp cap_cmim w=1.15u l=1.15u
-xunitp5_2 bottomp5 bankhighp cap_cmim w=1.15u l=1.15u
-xunitp5_3 bottomp5 bankhighp cap_cmim w=1.15u l=1.15u
+xunitp5_0 bankhighp bottomp5 cap_cmim w=1.15u l=1.15u
+xunitp5_1 bankhighp bottomp5 cap_cmim w=1.15u l=1.15u
+xunitp5_2 bankhighp bottomp5 cap_cmim w=1.15u l=1.15u
+xunitp5_3 bankhighp bottomp5 cap_cmim w=1.15u l=1.15u
 xswitchp5 bottomp5 trimb5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xresetbottomp5 bottomp5 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
-xunitp4_0 bottomp4 bankhighp cap_cmim w=1.15u l=1.15u
-xunitp4_1 bottomp4 bankhighp cap_cmim w=1.15u l=1.15u
+xunitp4_0 bankhighp bottomp4 cap_cmim w=1.15u l=1.15u
+xunitp4_1 bankhighp bottomp4 cap_cmim w=1.15u l=1.15u
 xswitchp4 bottomp4 trimb4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
 xresetbottomp4 bottomp4 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
-xunitp3_0 bottomp3 bankhighp cap_cmim w=1.15u l=1.15u
+xunitp3_0 bankhighp bottomp3 cap_cmim w=1.15u l=1.15u
 xswitchp3 bottomp3 trimb3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomp3 bottomp3 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
-xunitp2_0 bottomp2 banklowp cap_cmim w=1.15u l=1.15u
-xunitp2_1 bottomp2 banklowp cap_cmim w=1.15u l=1.15u
-xunitp2_2 bottomp2 banklowp cap_cmim w=1.15u l=1.15u
-xunitp2_3 bottomp2 banklowp cap_cmim w=1.15u l=1.15u
+xunitp2_0 banklowp bottomp2 cap_cmim w=1.15u l=1.15u
+xunitp2_1 banklowp bottomp2 cap_cmim w=1.15u l=1.15u
+xunitp2_2 banklowp bottomp2 cap_cmim w=1.15u l=1.15u
+xunitp2_3 banklowp bottomp2 cap_cmim w=1.15u l=1.15u
 xswitchp2 bottomp2 trimb2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xresetbottomp2 bottomp2 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
-xunitp1_0 bottomp1 banklowp cap_cmim w=1.15u l=1.15u
-xunitp1_1 bottomp1 banklowp cap_cmim w=1.15u l=1.15u
+xunitp1_0 banklowp bottomp1 cap_cmim w=1.15u l=1.15u
+xunitp1_1 banklowp bottomp1 cap_cmim w=1.15u l=1.15u
 xswitchp1 bottomp1 trimb1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
 xresetbottomp1 bottomp1 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
-xunitp0_0 bottomp0 banklowp cap_cmim w=1.15u l=1.15u
+xunitp0_0 banklowp bottomp0 cap_cmim w=1.15u l=1.15u
 xswitchp0 bottomp0 trimb0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomp0 bottomp0 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 * half-step unit, taken off while cal is high
-xhalfp bottomhalfp banklowp cap_cmim w=1.15u l=1.15u
+xhalfp banklowp bottomhalfp cap_cmim w=1.15u l=1.15u
 xswitchhalfp bottomhalfp cal vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomhalfp bottomhalfp clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 
 * n bank, takes the code
-xscalehighn dn bankhighn cap_cmim w=8.31u l=8.31u
-xscalelown dn banklown cap_cmim w=3.30u l=3.30u
+xscalehighn bankhighn dn cap_cmim w=8.31u l=8.31u
+xscalelown banklown dn cap_cmim w=3.30u l=3.30u
 xfixedlown banklown vss cap_cmim w=3.69u l=3.69u
 xresethighn bankhighn clk dn vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xresetlown banklown clk dn vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xunitn5_0 bottomn5 bankhighn cap_cmim w=1.15u l=1.15u
-xunitn5_1 bottomn5 bankhighn cap_cmim w=1.15u l=1.15u
-xunitn5_2 bottomn5 bankhighn cap_cmim w=1.15u l=1.15u
-xunitn5_3 bottomn5 bankhighn cap_cmim w=1.15u l=1.15u
+xunitn5_0 bankhighn bottomn5 cap_cmim w=1.15u l=1.15u
+xunitn5_1 bankhighn bottomn5 cap_cmim w=1.15u l=1.15u
+xunitn5_2 bankhighn bottomn5 cap_cmim w=1.15u l=1.15u
+xunitn5_3 bankhighn bottomn5 cap_cmim w=1.15u l=1.15u
 xswitchn5 bottomn5 trim5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xresetbottomn5 bottomn5 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
-xunitn4_0 bottomn4 bankhighn cap_cmim w=1.15u l=1.15u
-xunitn4_1 bottomn4 bankhighn cap_cmim w=1.15u l=1.15u
+xunitn4_0 bankhighn bottomn4 cap_cmim w=1.15u l=1.15u
+xunitn4_1 bankhighn bottomn4 cap_cmim w=1.15u l=1.15u
 xswitchn4 bottomn4 trim4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
 xresetbottomn4 bottomn4 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
-xunitn3_0 bottomn3 bankhighn cap_cmim w=1.15u l=1.15u
+xunitn3_0 bankhighn bottomn3 cap_cmim w=1.15u l=1.15u
 xswitchn3 bottomn3 trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomn3 bottomn3 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
-xunitn2_0 bottomn2 banklown cap_cmim w=1.15u l=1.15u
-xunitn2_1 bottomn2 banklown cap_cmim w=1.15u l=1.15u
-xunitn2_2 bottomn2 banklown cap_cmim w=1.15u l=1.15u
-xunitn2_3 bottomn2 banklown cap_cmim w=1.15u l=1.15u
+xunitn2_0 banklown bottomn2 cap_cmim w=1.15u l=1.15u
+xunitn2_1 banklown bottomn2 cap_cmim w=1.15u l=1.15u
+xunitn2_2 banklown bottomn2 cap_cmim w=1.15u l=1.15u
+xunitn2_3 banklown bottomn2 cap_cmim w=1.15u l=1.15u
 xswitchn2 bottomn2 trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xresetbottomn2 bottomn2 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
-xunitn1_0 bottomn1 banklown cap_cmim w=1.15u l=1.15u
-xunitn1_1 bottomn1 banklown cap_cmim w=1.15u l=1.15u
+xunitn1_0 banklown bottomn1 cap_cmim w=1.15u l=1.15u
+xunitn1_1 banklown bottomn1 cap_cmim w=1.15u l=1.15u
 xswitchn1 bottomn1 trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
 xresetbottomn1 bottomn1 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
-xunitn0_0 bottomn0 banklown cap_cmim w=1.15u l=1.15u
+xunitn0_0 banklown bottomn0 cap_cmim w=1.15u l=1.15u
 xswitchn0 bottomn0 trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomn0 bottomn0 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 * the matching half unit always stays in
-xhalfn vdd banklown cap_cmim w=1.15u l=1.15u
+xhalfn banklown vdd cap_cmim w=1.15u l=1.15u
 
 * valid and fired
 * valid is high once either latch node has fallen, and fired once latn has, so both come
@@ -127,28 +129,4 @@ xbuffernn setn latp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 xbuffernp setn latp vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xnorp outp setn outn vdd vss sg13g2_nor2_1
 xnorn outn fired outp vdd vss sg13g2_nor2_1
-
-* wire loads
-xwireinp inp vss cparasitic c=1f
-xwireinn inn vss cparasitic c=1f
-xwireclk clk vss cparasitic c=4f
-xwirecal cal vss cparasitic c=1f
-xwiredp dp vss cparasitic c=2f
-xwiredn dn vss cparasitic c=2f
-xwireoutp outp vss cparasitic c=1.5f
-xwireoutn outn vss cparasitic c=1.5f
-xwirevalid valid vss cparasitic c=1.5f
-xwirefired fired vss cparasitic c=1.5f
-xwiretrim5 trim5 vss cparasitic c=1f
-xwiretrim4 trim4 vss cparasitic c=1f
-xwiretrim3 trim3 vss cparasitic c=1f
-xwiretrim2 trim2 vss cparasitic c=1f
-xwiretrim1 trim1 vss cparasitic c=1f
-xwiretrim0 trim0 vss cparasitic c=1f
-xwiretrimb5 trimb5 vss cparasitic c=1f
-xwiretrimb4 trimb4 vss cparasitic c=1f
-xwiretrimb3 trimb3 vss cparasitic c=1f
-xwiretrimb2 trimb2 vss cparasitic c=1f
-xwiretrimb1 trimb1 vss cparasitic c=1f
-xwiretrimb0 trimb0 vss cparasitic c=1f
 .ends

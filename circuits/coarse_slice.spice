@@ -95,6 +95,31 @@ xpsn gn topb vcm vcm sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u p
 * the p-side array falls with vinp, so it drives inn: outp is high above the threshold
 xcmp gn gp clkc cal outp outn valid fired dp dn trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd vss cmp
 
+* the comparator's own wiring, estimated, on its pins; the extracted layout replaces it
+* once adc6.toml takes cmp's layout
+xwirecmpinp gn vss cparasitic c=1f
+xwirecmpinn gp vss cparasitic c=1f
+xwirecmpclk clkc vss cparasitic c=4f
+xwirecmpcal cal vss cparasitic c=1f
+xwirecmpdp dp vss cparasitic c=2f
+xwirecmpdn dn vss cparasitic c=2f
+xwirecmpoutp outp vss cparasitic c=1.5f
+xwirecmpoutn outn vss cparasitic c=1.5f
+xwirecmpvalid valid vss cparasitic c=1.5f
+xwirecmpfired fired vss cparasitic c=1.5f
+xwirecmptrim5 trim5 vss cparasitic c=1f
+xwirecmptrim4 trim4 vss cparasitic c=1f
+xwirecmptrim3 trim3 vss cparasitic c=1f
+xwirecmptrim2 trim2 vss cparasitic c=1f
+xwirecmptrim1 trim1 vss cparasitic c=1f
+xwirecmptrim0 trim0 vss cparasitic c=1f
+xwirecmptrimb5 trimb5 vss cparasitic c=1f
+xwirecmptrimb4 trimb4 vss cparasitic c=1f
+xwirecmptrimb3 trimb3 vss cparasitic c=1f
+xwirecmptrimb2 trimb2 vss cparasitic c=1f
+xwirecmptrimb1 trimb1 vss cparasitic c=1f
+xwirecmptrimb0 trimb0 vss cparasitic c=1f
+
 * wiring to the clock generator, which latches fired once valid is high; the sr latch
 * outputs stay local
 xwv valid vss cparasitic c=5f

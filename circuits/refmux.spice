@@ -1,4 +1,72 @@
 * refmux
+.subckt refmux_switches t8 t16 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t48 t56
++ gaten0 gaten1 gaten2 gaten3 gaten4 gaten5 gaten6 gaten7 gaten8 gaten9 gaten10 gaten11 gaten12 gaten13
++ gatep0 gatep1 gatep2 gatep3 gatep4 gatep5 gatep6 gatep7 gatep8 gatep9 gatep10 gatep11 gatep12 gatep13
++ vcalp vcaln vss
+
+* transmission gates, vcalp side then vcaln side, code 0..13
+* 140 ohm at the slow corner on every tap, split between the devices for the least width
+* nmos at l=0.35u to 0.5u, where the halo implant leaves a lower threshold: at 0.55 V and
+* -40 C it has a sixteenth of the resistance of a minimum-length device
+* pmos nwell on the tap to avoid the body effect
+xcalpn0 vcalp gaten0 t8 vss sg13_lv_nmos w=37.4u l=0.35u ng=8 ad=7.106p as=8.883p pd=40.44u ps=50.55u
+xcalpp0 vcalp gatep0 t8 t8 sg13_lv_pmos w=9.3u l=0.18u ng=2 ad=1.767p as=3.534p pd=10.06u ps=20.12u
+xcalpn1 vcalp gaten1 t16 vss sg13_lv_nmos w=57.4u l=0.35u ng=12 ad=10.906p as=12.724p pd=61.96u ps=72.29u
+xcalpp1 vcalp gatep1 t16 t16 sg13_lv_pmos w=14.3u l=0.18u ng=4 ad=2.717p as=4.076p pd=15.82u ps=23.73u
+xcalpn2 vcalp gaten2 t24 vss sg13_lv_nmos w=91.9u l=0.5u ng=18 ad=17.461p as=19.401p pd=98.74u ps=109.71u
+xcalpp2 vcalp gatep2 t24 t24 sg13_lv_pmos w=23u l=0.18u ng=6 ad=4.37p as=5.827p pd=25.28u ps=33.71u
+xcalpn3 vcalp gaten3 t32 vss sg13_lv_nmos w=29u l=0.5u ng=6 ad=5.51p as=7.347p pd=31.28u ps=41.71u
+xcalpp3 vcalp gatep3 t32 t32 sg13_lv_pmos w=115.9u l=0.18u ng=24 ad=22.021p as=23.856p pd=125.02u ps=135.44u
+xcalpn4 vcalp gaten4 t40 vss sg13_lv_nmos w=21.7u l=0.5u ng=4 ad=4.123p as=6.184p pd=23.22u ps=34.83u
+xcalpp4 vcalp gatep4 t40 t40 sg13_lv_pmos w=86.9u l=0.18u ng=18 ad=16.511p as=18.346p pd=93.74u ps=104.16u
+xcalpn5 vcalp gaten5 t48 vss sg13_lv_nmos w=16.4u l=0.5u ng=4 ad=3.116p as=4.674p pd=17.92u ps=26.88u
+xcalpp5 vcalp gatep5 t48 t48 sg13_lv_pmos w=65.7u l=0.18u ng=14 ad=12.483p as=14.266p pd=71.02u ps=81.17u
+xcalpn6 vcalp gaten6 t56 vss sg13_lv_nmos w=13u l=0.5u ng=4 ad=2.47p as=3.705p pd=14.52u ps=21.78u
+xcalpp6 vcalp gatep6 t56 t56 sg13_lv_pmos w=51.9u l=0.18u ng=10 ad=9.861p as=11.833p pd=55.7u ps=66.84u
+xcalpn7 vcalp gaten7 t33 vss sg13_lv_nmos w=28u l=0.5u ng=6 ad=5.32p as=7.093p pd=30.28u ps=40.37u
+xcalpp7 vcalp gatep7 t33 t33 sg13_lv_pmos w=111.9u l=0.18u ng=22 ad=21.261p as=23.194p pd=120.26u ps=131.19u
+xcalpn8 vcalp gaten8 t34 vss sg13_lv_nmos w=27u l=0.5u ng=6 ad=5.13p as=6.84p pd=29.28u ps=39.04u
+xcalpp8 vcalp gatep8 t34 t34 sg13_lv_pmos w=108.1u l=0.18u ng=22 ad=20.539p as=22.406p pd=116.46u ps=127.05u
+xcalpn9 vcalp gaten9 t35 vss sg13_lv_nmos w=26.1u l=0.5u ng=6 ad=4.959p as=6.612p pd=28.38u ps=37.84u
+xcalpp9 vcalp gatep9 t35 t35 sg13_lv_pmos w=104.3u l=0.18u ng=22 ad=19.817p as=21.619p pd=112.66u ps=122.9u
+xcalpn10 vcalp gaten10 t36 vss sg13_lv_nmos w=25.1u l=0.5u ng=6 ad=4.769p as=6.359p pd=27.38u ps=36.51u
+xcalpp10 vcalp gatep10 t36 t36 sg13_lv_pmos w=100.6u l=0.18u ng=20 ad=19.114p as=21.025p pd=108.2u ps=119.02u
+xcalpn11 vcalp gaten11 t37 vss sg13_lv_nmos w=24.2u l=0.5u ng=6 ad=4.598p as=6.131p pd=26.48u ps=35.31u
+xcalpp11 vcalp gatep11 t37 t37 sg13_lv_pmos w=97u l=0.18u ng=20 ad=18.43p as=20.273p pd=104.6u ps=115.06u
+xcalpn12 vcalp gaten12 t38 vss sg13_lv_nmos w=23.4u l=0.5u ng=6 ad=4.446p as=5.928p pd=25.68u ps=34.24u
+xcalpp12 vcalp gatep12 t38 t38 sg13_lv_pmos w=93.5u l=0.18u ng=20 ad=17.765p as=19.541p pd=101.1u ps=111.21u
+xcalpn13 vcalp gaten13 t39 vss sg13_lv_nmos w=22.5u l=0.5u ng=4 ad=4.275p as=6.412p pd=24.02u ps=36.03u
+xcalpp13 vcalp gatep13 t39 t39 sg13_lv_pmos w=90.1u l=0.18u ng=18 ad=17.119p as=19.021p pd=96.94u ps=107.71u
+xcalnn0 vcaln gaten0 t56 vss sg13_lv_nmos w=13u l=0.5u ng=4 ad=2.47p as=3.705p pd=14.52u ps=21.78u
+xcalnp0 vcaln gatep0 t56 t56 sg13_lv_pmos w=51.9u l=0.18u ng=10 ad=9.861p as=11.833p pd=55.7u ps=66.84u
+xcalnn1 vcaln gaten1 t48 vss sg13_lv_nmos w=16.4u l=0.5u ng=4 ad=3.116p as=4.674p pd=17.92u ps=26.88u
+xcalnp1 vcaln gatep1 t48 t48 sg13_lv_pmos w=65.7u l=0.18u ng=14 ad=12.483p as=14.266p pd=71.02u ps=81.17u
+xcalnn2 vcaln gaten2 t40 vss sg13_lv_nmos w=21.7u l=0.5u ng=4 ad=4.123p as=6.184p pd=23.22u ps=34.83u
+xcalnp2 vcaln gatep2 t40 t40 sg13_lv_pmos w=86.9u l=0.18u ng=18 ad=16.511p as=18.346p pd=93.74u ps=104.16u
+xcalnn3 vcaln gaten3 t32 vss sg13_lv_nmos w=29u l=0.5u ng=6 ad=5.51p as=7.347p pd=31.28u ps=41.71u
+xcalnp3 vcaln gatep3 t32 t32 sg13_lv_pmos w=115.9u l=0.18u ng=24 ad=22.021p as=23.856p pd=125.02u ps=135.44u
+xcalnn4 vcaln gaten4 t24 vss sg13_lv_nmos w=91.9u l=0.5u ng=18 ad=17.461p as=19.401p pd=98.74u ps=109.71u
+xcalnp4 vcaln gatep4 t24 t24 sg13_lv_pmos w=23u l=0.18u ng=6 ad=4.37p as=5.827p pd=25.28u ps=33.71u
+xcalnn5 vcaln gaten5 t16 vss sg13_lv_nmos w=57.4u l=0.35u ng=12 ad=10.906p as=12.724p pd=61.96u ps=72.29u
+xcalnp5 vcaln gatep5 t16 t16 sg13_lv_pmos w=14.3u l=0.18u ng=4 ad=2.717p as=4.076p pd=15.82u ps=23.73u
+xcalnn6 vcaln gaten6 t8 vss sg13_lv_nmos w=37.4u l=0.35u ng=8 ad=7.106p as=8.883p pd=40.44u ps=50.55u
+xcalnp6 vcaln gatep6 t8 t8 sg13_lv_pmos w=9.3u l=0.18u ng=2 ad=1.767p as=3.534p pd=10.06u ps=20.12u
+xcalnn7 vcaln gaten7 t31 vss sg13_lv_nmos w=30u l=0.5u ng=6 ad=5.7p as=7.6p pd=32.28u ps=43.04u
+xcalnp7 vcaln gatep7 t31 t31 sg13_lv_pmos w=119.8u l=0.18u ng=24 ad=22.762p as=24.659p pd=128.92u ps=139.66u
+xcalnn8 vcaln gaten8 t30 vss sg13_lv_nmos w=31u l=0.5u ng=6 ad=5.89p as=7.853p pd=33.28u ps=44.37u
+xcalnp8 vcaln gatep8 t30 t30 sg13_lv_pmos w=123.8u l=0.18u ng=26 ad=23.522p as=25.331p pd=133.68u ps=143.96u
+xcalnn9 vcaln gaten9 t29 vss sg13_lv_nmos w=32u l=0.5u ng=6 ad=6.08p as=8.107p pd=34.28u ps=45.71u
+xcalnp9 vcaln gatep9 t29 t29 sg13_lv_pmos w=127.8u l=0.18u ng=26 ad=24.282p as=26.15p pd=137.68u ps=148.27u
+xcalnn10 vcaln gaten10 t28 vss sg13_lv_nmos w=120.5u l=0.5u ng=24 ad=22.895p as=24.803p pd=129.62u ps=140.42u
+xcalnp10 vcaln gatep10 t28 t28 sg13_lv_pmos w=30.1u l=0.18u ng=6 ad=5.719p as=7.625p pd=32.38u ps=43.17u
+xcalnn11 vcaln gaten11 t27 vss sg13_lv_nmos w=112.3u l=0.5u ng=22 ad=21.337p as=23.277p pd=120.66u ps=131.63u
+xcalnp11 vcaln gatep11 t27 t27 sg13_lv_pmos w=28.1u l=0.18u ng=6 ad=5.339p as=7.119p pd=30.38u ps=40.51u
+xcalnn12 vcaln gaten12 t26 vss sg13_lv_nmos w=104.8u l=0.5u ng=22 ad=19.912p as=21.722p pd=113.16u ps=123.45u
+xcalnp12 vcaln gatep12 t26 t26 sg13_lv_pmos w=26.2u l=0.18u ng=6 ad=4.978p as=6.637p pd=28.48u ps=37.97u
+xcalnn13 vcaln gaten13 t25 vss sg13_lv_nmos w=98.1u l=0.5u ng=20 ad=18.639p as=20.503p pd=105.7u ps=116.27u
+xcalnp13 vcaln gatep13 t25 t25 sg13_lv_pmos w=24.5u l=0.18u ng=6 ad=4.655p as=6.207p pd=26.78u ps=35.71u
+.ends refmux_switches
+
 .subckt refmux t8 t16 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t48 t56 sel3 sel2 sel1 sel0 en vcalp vcaln vdd vss
 
 * input inverters
@@ -290,67 +358,11 @@ xoffn13 gaten13 pickb13 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.76p as=0.76p pd=4
 xonp13 gatep13 pick13 railn vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.14p pd=3.76u ps=7.52u
 xoffp13 gatep13 pick13 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.14p pd=3.76u ps=7.52u
 
-* transmission gates, vcalp side then vcaln side, code 0..13
-* 140 ohm at the slow corner on every tap, split between the devices for the least width
-* nmos at l=0.35u to 0.5u, where the halo implant leaves a lower threshold: at 0.55 V and
-* -40 C it has a sixteenth of the resistance of a minimum-length device
-* pmos nwell on the tap to avoid the body effect
-xcalpn0 vcalp gaten0 t8 vss sg13_lv_nmos w=37.4u l=0.35u ng=8 ad=7.106p as=8.883p pd=40.44u ps=50.55u
-xcalpp0 vcalp gatep0 t8 t8 sg13_lv_pmos w=9.3u l=0.18u ng=2 ad=1.767p as=3.534p pd=10.06u ps=20.12u
-xcalpn1 vcalp gaten1 t16 vss sg13_lv_nmos w=57.4u l=0.35u ng=12 ad=10.906p as=12.724p pd=61.96u ps=72.29u
-xcalpp1 vcalp gatep1 t16 t16 sg13_lv_pmos w=14.3u l=0.18u ng=4 ad=2.717p as=4.076p pd=15.82u ps=23.73u
-xcalpn2 vcalp gaten2 t24 vss sg13_lv_nmos w=91.9u l=0.5u ng=18 ad=17.461p as=19.401p pd=98.74u ps=109.71u
-xcalpp2 vcalp gatep2 t24 t24 sg13_lv_pmos w=23u l=0.18u ng=6 ad=4.37p as=5.827p pd=25.28u ps=33.71u
-xcalpn3 vcalp gaten3 t32 vss sg13_lv_nmos w=29u l=0.5u ng=6 ad=5.51p as=7.347p pd=31.28u ps=41.71u
-xcalpp3 vcalp gatep3 t32 t32 sg13_lv_pmos w=115.9u l=0.18u ng=24 ad=22.021p as=23.856p pd=125.02u ps=135.44u
-xcalpn4 vcalp gaten4 t40 vss sg13_lv_nmos w=21.7u l=0.5u ng=4 ad=4.123p as=6.184p pd=23.22u ps=34.83u
-xcalpp4 vcalp gatep4 t40 t40 sg13_lv_pmos w=86.9u l=0.18u ng=18 ad=16.511p as=18.346p pd=93.74u ps=104.16u
-xcalpn5 vcalp gaten5 t48 vss sg13_lv_nmos w=16.4u l=0.5u ng=4 ad=3.116p as=4.674p pd=17.92u ps=26.88u
-xcalpp5 vcalp gatep5 t48 t48 sg13_lv_pmos w=65.7u l=0.18u ng=14 ad=12.483p as=14.266p pd=71.02u ps=81.17u
-xcalpn6 vcalp gaten6 t56 vss sg13_lv_nmos w=13u l=0.5u ng=4 ad=2.47p as=3.705p pd=14.52u ps=21.78u
-xcalpp6 vcalp gatep6 t56 t56 sg13_lv_pmos w=51.9u l=0.18u ng=10 ad=9.861p as=11.833p pd=55.7u ps=66.84u
-xcalpn7 vcalp gaten7 t33 vss sg13_lv_nmos w=28u l=0.5u ng=6 ad=5.32p as=7.093p pd=30.28u ps=40.37u
-xcalpp7 vcalp gatep7 t33 t33 sg13_lv_pmos w=111.9u l=0.18u ng=22 ad=21.261p as=23.194p pd=120.26u ps=131.19u
-xcalpn8 vcalp gaten8 t34 vss sg13_lv_nmos w=27u l=0.5u ng=6 ad=5.13p as=6.84p pd=29.28u ps=39.04u
-xcalpp8 vcalp gatep8 t34 t34 sg13_lv_pmos w=108.1u l=0.18u ng=22 ad=20.539p as=22.406p pd=116.46u ps=127.05u
-xcalpn9 vcalp gaten9 t35 vss sg13_lv_nmos w=26.1u l=0.5u ng=6 ad=4.959p as=6.612p pd=28.38u ps=37.84u
-xcalpp9 vcalp gatep9 t35 t35 sg13_lv_pmos w=104.3u l=0.18u ng=22 ad=19.817p as=21.619p pd=112.66u ps=122.9u
-xcalpn10 vcalp gaten10 t36 vss sg13_lv_nmos w=25.1u l=0.5u ng=6 ad=4.769p as=6.359p pd=27.38u ps=36.51u
-xcalpp10 vcalp gatep10 t36 t36 sg13_lv_pmos w=100.6u l=0.18u ng=20 ad=19.114p as=21.025p pd=108.2u ps=119.02u
-xcalpn11 vcalp gaten11 t37 vss sg13_lv_nmos w=24.2u l=0.5u ng=6 ad=4.598p as=6.131p pd=26.48u ps=35.31u
-xcalpp11 vcalp gatep11 t37 t37 sg13_lv_pmos w=97u l=0.18u ng=20 ad=18.43p as=20.273p pd=104.6u ps=115.06u
-xcalpn12 vcalp gaten12 t38 vss sg13_lv_nmos w=23.4u l=0.5u ng=6 ad=4.446p as=5.928p pd=25.68u ps=34.24u
-xcalpp12 vcalp gatep12 t38 t38 sg13_lv_pmos w=93.5u l=0.18u ng=20 ad=17.765p as=19.541p pd=101.1u ps=111.21u
-xcalpn13 vcalp gaten13 t39 vss sg13_lv_nmos w=22.5u l=0.5u ng=4 ad=4.275p as=6.412p pd=24.02u ps=36.03u
-xcalpp13 vcalp gatep13 t39 t39 sg13_lv_pmos w=90.1u l=0.18u ng=18 ad=17.119p as=19.021p pd=96.94u ps=107.71u
-xcalnn0 vcaln gaten0 t56 vss sg13_lv_nmos w=13u l=0.5u ng=4 ad=2.47p as=3.705p pd=14.52u ps=21.78u
-xcalnp0 vcaln gatep0 t56 t56 sg13_lv_pmos w=51.9u l=0.18u ng=10 ad=9.861p as=11.833p pd=55.7u ps=66.84u
-xcalnn1 vcaln gaten1 t48 vss sg13_lv_nmos w=16.4u l=0.5u ng=4 ad=3.116p as=4.674p pd=17.92u ps=26.88u
-xcalnp1 vcaln gatep1 t48 t48 sg13_lv_pmos w=65.7u l=0.18u ng=14 ad=12.483p as=14.266p pd=71.02u ps=81.17u
-xcalnn2 vcaln gaten2 t40 vss sg13_lv_nmos w=21.7u l=0.5u ng=4 ad=4.123p as=6.184p pd=23.22u ps=34.83u
-xcalnp2 vcaln gatep2 t40 t40 sg13_lv_pmos w=86.9u l=0.18u ng=18 ad=16.511p as=18.346p pd=93.74u ps=104.16u
-xcalnn3 vcaln gaten3 t32 vss sg13_lv_nmos w=29u l=0.5u ng=6 ad=5.51p as=7.347p pd=31.28u ps=41.71u
-xcalnp3 vcaln gatep3 t32 t32 sg13_lv_pmos w=115.9u l=0.18u ng=24 ad=22.021p as=23.856p pd=125.02u ps=135.44u
-xcalnn4 vcaln gaten4 t24 vss sg13_lv_nmos w=91.9u l=0.5u ng=18 ad=17.461p as=19.401p pd=98.74u ps=109.71u
-xcalnp4 vcaln gatep4 t24 t24 sg13_lv_pmos w=23u l=0.18u ng=6 ad=4.37p as=5.827p pd=25.28u ps=33.71u
-xcalnn5 vcaln gaten5 t16 vss sg13_lv_nmos w=57.4u l=0.35u ng=12 ad=10.906p as=12.724p pd=61.96u ps=72.29u
-xcalnp5 vcaln gatep5 t16 t16 sg13_lv_pmos w=14.3u l=0.18u ng=4 ad=2.717p as=4.076p pd=15.82u ps=23.73u
-xcalnn6 vcaln gaten6 t8 vss sg13_lv_nmos w=37.4u l=0.35u ng=8 ad=7.106p as=8.883p pd=40.44u ps=50.55u
-xcalnp6 vcaln gatep6 t8 t8 sg13_lv_pmos w=9.3u l=0.18u ng=2 ad=1.767p as=3.534p pd=10.06u ps=20.12u
-xcalnn7 vcaln gaten7 t31 vss sg13_lv_nmos w=30u l=0.5u ng=6 ad=5.7p as=7.6p pd=32.28u ps=43.04u
-xcalnp7 vcaln gatep7 t31 t31 sg13_lv_pmos w=119.8u l=0.18u ng=24 ad=22.762p as=24.659p pd=128.92u ps=139.66u
-xcalnn8 vcaln gaten8 t30 vss sg13_lv_nmos w=31u l=0.5u ng=6 ad=5.89p as=7.853p pd=33.28u ps=44.37u
-xcalnp8 vcaln gatep8 t30 t30 sg13_lv_pmos w=123.8u l=0.18u ng=26 ad=23.522p as=25.331p pd=133.68u ps=143.96u
-xcalnn9 vcaln gaten9 t29 vss sg13_lv_nmos w=32u l=0.5u ng=6 ad=6.08p as=8.107p pd=34.28u ps=45.71u
-xcalnp9 vcaln gatep9 t29 t29 sg13_lv_pmos w=127.8u l=0.18u ng=26 ad=24.282p as=26.15p pd=137.68u ps=148.27u
-xcalnn10 vcaln gaten10 t28 vss sg13_lv_nmos w=120.5u l=0.5u ng=24 ad=22.895p as=24.803p pd=129.62u ps=140.42u
-xcalnp10 vcaln gatep10 t28 t28 sg13_lv_pmos w=30.1u l=0.18u ng=6 ad=5.719p as=7.625p pd=32.38u ps=43.17u
-xcalnn11 vcaln gaten11 t27 vss sg13_lv_nmos w=112.3u l=0.5u ng=22 ad=21.337p as=23.277p pd=120.66u ps=131.63u
-xcalnp11 vcaln gatep11 t27 t27 sg13_lv_pmos w=28.1u l=0.18u ng=6 ad=5.339p as=7.119p pd=30.38u ps=40.51u
-xcalnn12 vcaln gaten12 t26 vss sg13_lv_nmos w=104.8u l=0.5u ng=22 ad=19.912p as=21.722p pd=113.16u ps=123.45u
-xcalnp12 vcaln gatep12 t26 t26 sg13_lv_pmos w=26.2u l=0.18u ng=6 ad=4.978p as=6.637p pd=28.48u ps=37.97u
-xcalnn13 vcaln gaten13 t25 vss sg13_lv_nmos w=98.1u l=0.5u ng=20 ad=18.639p as=20.503p pd=105.7u ps=116.27u
-xcalnp13 vcaln gatep13 t25 t25 sg13_lv_pmos w=24.5u l=0.18u ng=6 ad=4.655p as=6.207p pd=26.78u ps=35.71u
+* transmission gates
+xswitches t8 t16 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t48 t56
++ gaten0 gaten1 gaten2 gaten3 gaten4 gaten5 gaten6 gaten7 gaten8 gaten9 gaten10 gaten11 gaten12 gaten13
++ gatep0 gatep1 gatep2 gatep3 gatep4 gatep5 gatep6 gatep7 gatep8 gatep9 gatep10 gatep11 gatep12 gatep13
++ vcalp vcaln vss refmux_switches
 
 * wiring to the sampler
 xwirep vcalp vss cparasitic c=40f

@@ -461,3 +461,290 @@ Converter: xtrtol
    ``set xtrtol=1`` in place of 7: the same 16 codes and residues within
    0.06 mV at the fine strobes, at 679 s of CPU against 337 s for the
    descending-order rerun of the same length with xtrtol = 7 (2026-12-20). The converter decks keep 7.
+
+Converter at fast with lean search decks
+   Result: static error 1 LSB, 9 missing codes (8, 16, 25, 33, 41, 49, 55,
+   57, 60), DC inputs near coarse thresholds 4 and 7 within 1 LSB, residue
+   gain 0.7243 in the core and 0.7443 in the fine deck, coarse attenuation
+   0.405, 4027 s of CPU (search 2145 s, levels 1884 s). Work tree based on
+   commit 5e4f805 with the converter's DC inputs added,
+   ``signoff sim signoff/adc6.toml converter --corner fast``, 2026-12-20.
+
+Search decks that lacked the core's loads
+   Seen: the lean coarse decks (one slice with the sampler, ladder, mux and
+   clkgen) found codes that put the coarse thresholds 6 to 12 mV away from
+   their targets in the core. Coarse 1 searched on adc6_core with every
+   other comparator at a fixed code found code 33 against the lean deck's
+   38, and coarse 7 found 13 against 11 (decks of adc6_core with one
+   sar_trim unit in d_cosim, typical, scratch runs of 2026-12-20).
+   Cause: with code 38 held, coarse 1 fired from -292.4 mV on adc6_core and
+   from -297.7 mV in the lean deck (levels 2.5 mV apart, ascending). On
+   adc6_core the reference span at the coarse strobe was 382 mV against
+   398 mV in the lean deck, because the bottom plates of seven slices and
+   the cdac draw their charge from the 10 pF decoupling as cnv rises, and
+   clkgen's heavier loads moved the strobe from 74 to 94 ps after cnv. The
+   comparator decides while its gates still move: at the threshold input
+   the gate difference is about -50 mV at the strobe and -10 mV 150 ps
+   later, with the bottom plates 0.1 V short of the references at clkc's
+   50% point. Its threshold therefore depends on the reference impedance,
+   on clkgen's timing and on the simulator's time step (a search deck with
+   xtrtol = 14 found codes up to 5 steps away).
+   Fix: the converter finds its codes on adc6_core itself
+   (benches/core_search.sp), in two decks run at once: the coarse
+   comparators in sequence as at power-up, and the fine ones in sequence
+   with coarse 1 to 4 held at code 0 and 5 to 7 at code 63.
+   Still open: the coarse strobe comes before the bottom plates settle. A
+   later strobe or stronger coarse reference switches would make each
+   threshold independent of the loads around it, and is the proposed fix
+   for missing_codes and threshold_error.
+
+Neighbours' codes move a comparator's threshold
+   Seen: four decks of adc6_core splitting the core's own sequence (coarse
+   1 to 4; coarse 5 to 7 with coarse 1 to 4 at code 32; fine 1 to 4; fine
+   5 to 7 with fine 1 to 4 at code 0) found coarse codes 31 27 21 17 18 16
+   13 and fine codes 36 35 34 33 29 28 27, where the core's own serial
+   search found 32 27 21 17 17 14 13 and 36 35 34 33 32 30 29. The
+   converter then missed 8 codes (5, 13, 21, 30, 33, 42, 51, 58), with
+   fine 6 and 7 low in segments 0 to 3 (converter at typical, work tree
+   based on commit 5e4f805, 2026-12-20; CPU search 2622 s, levels 1964 s,
+   sine 902 s).
+   Cause: a comparator that decides late sees the kickback of those that
+   decide earlier on the shared residue and references. Fine 1 to 4 at code
+   0 fire long before fine 5 to 7 decide, and coarse 1 to 4 at code 32 sit
+   elsewhere than trimmed, so the searched comparator trims against
+   conditions that conversion does not have.
+   Fix: no split of the sequence that changes what a comparator's
+   neighbours hold while it is searched.
+
+The core's own search (make converter-full)
+   Result: the core's serial search of all fourteen comparators on
+   adc6_core at typical raised cal_done at 940.27 ns, 188 cycles after the
+   reset release, with codes c1 to c7 32 27 21 17 17 14 13 and f1 to f7 36
+   35 34 33 32 30 29. The fine codes equal those that the whole-fine-section
+   deck found; the coarse codes differ from the lean decks' by up to 6
+   steps. From these codes the core gave a worst sine error of 1 LSB,
+   static error 1 LSB, 5 missing codes (31, 33, 42, 50, 58), DC inputs near
+   coarse thresholds 4 and 7 within 1 LSB and a residue gain of 0.7519.
+   The search took 3210 s of CPU for 198 cycles (16.2 s a cycle), the levels
+   2037 s and the sine 881 s, 1 h 27 min of wall time on two cores
+   (``make converter-full`` in a copy of the work tree based on commit
+   5e4f805, with the trim lines driven through kit inverters in the deck's
+   first form, 2026-12-20).
+   Remaining errors: fine 1 and 2 fire late in segments 4 to 7 (codes 33,
+   41, 42, 49, 50, 57, 58 read one low), and coarse 4 fires at -6.25 mV
+   after a conversion at -18.75 mV. In calibration the fine comparators
+   above the one searched are parked at code 63 and decide at once, while
+   in conversion the next one sits 12.5 mV away and decides late, so the
+   searched comparator's threshold moves between the two modes.
+
+Crossed corners
+   Each block's shortest bench at the crossings of the specification's
+   ranges that the locked corners leave out (``make crossed``,
+   benches/crossed.toml, 2026-12-20; trim and settle from the work tree
+   with the trim bench's longer search, standby from commit 5e4f805; clkgen
+   in its own entry):
+
+   ================================ ============ ========= ========== ========
+   crossing                         trim_range   trim_step settle     standby
+                                    (mV)         (mV)      (mV)       (uA)
+   ================================ ============ ========= ========== ========
+   ss, 1.08 V, 125 C, wcs passives  52.98        1.92      0.345      0.032
+   ff, 1.32 V, -40 C, bcs passives  54.40        1.98      0.0123     0.024
+   ss, 1.08 V, -40 C, bcs passives  43.45        1.55      0.118      0.0008
+   ff, 1.32 V, 125 C, wcs passives  63.58        2.33      0.0925     0.338
+   ================================ ============ ========= ========== ========
+
+   clkgen at the same crossings, with the revised clkgen below: track window
+   1.738, 3.580, 1.752 and 3.414 ns and done_to_track 0.702, 0.320, 0.702 and
+   0.349 ns, in the order of the table (scratch configuration of the same
+   corners, one run each).
+
+   Every figure meets its row. The trim bench's search first stopped after
+   five rounds at ss and 125 C and at ff and -40 C, whose first guesses are
+   poorer, with a bracket of 1.7 mV. It now goes on while a bracket is open,
+   up to ten rounds, which leaves the locked corners unchanged. The settle
+   bench gave 12.3 uV at ff and -40 C, which signoff reads as a figure
+   missing its unit's prefix, so the bench lists error_mv as printed.
+
+clkgen: track window short at the slow corner
+   Seen: track_window 1.42 ns and done_to_track 0.98 ns
+   (``signoff sim signoff/adc6.toml clkgen --corner slow``, clkgen and bench as
+   committed at 5e4f805). The deadline cycle spent 0.67 ns from clk to clkc, 0.96 ns
+   in the coarse deadline, 0.19 ns from the window to kl, 0.59 ns from kl to clkf,
+   0.94 ns in the fine deadline and 0.43 ns from end_pos to the track switches. The
+   done tree took 0.53 ns, 0.25 ns of it in one nor2 rise.
+   Fix: the entries below. Final figures at slow: 1.72 ns and 0.71 ns.
+
+clkgen bench: comparator stand-ins stronger than the comparator
+   Cause: the bench drove cv, co and fv from kit inv_1 and nand2_1 gates. The
+   comparator's valid gate has 0.6/0.2 um pmos and its fired inverter 0.45 um, and
+   the clock pins in the bench had a 0.26 um tail, 20 bank resets and no wiring.
+   Fix: the stand-ins use the comparator's own valid and fired devices, the clock
+   pins are the comparator's devices, and the 51 fF of clk wiring each comes from the
+   extraction of the drawn cmp. The committed clkgen then failed the bench at slow:
+   coarse 3 (fired at clkc + 0.6 ns) was lost, "error: k3 wrong in the cycle of
+   edge 1", because the buf_2 on each valid and the 0.3 ns valid edge pushed the set
+   past the window.
+
+clkgen: capture on valid
+   Cause: the set gate waited for a buffered valid, which with the comparator's valid
+   gate accepted fired outputs only up to about 0.65 ns after clkc at slow.
+   Fix: the latch is set by co alone. fired is low through reset and rises only on a
+   fired decision (largest excursion of a not-fired decision: 0.02 V at slow, 0.38 V
+   unloaded and 0.31 V on the latch at fast, scratch comparator deck). The bench's
+   stale-co case, which only the comparator's old SR output could produce, is gone.
+
+clkgen: o21ai and a22oi end-of-conversion trees
+   Tried: end_pos as an o21ai of the two nand4 groups (done_to_track 0.89 ns at slow),
+   and end_n as an a22oi of the inverted groups beside an o21ai for kl and run
+   (0.97 ns). A kit nand4 driving 18 to 22 um of gate from the comparator's valid took
+   0.33 to 0.37 ns.
+   Fix: a done tree of own devices skewed toward the rising valids, 2.4 um on each
+   valid pin, end_pos with 14 um pmos, and end_n for idle_t alone: 0.36 ns from the
+   last fine valid to end_pos.
+
+clkgen: long-channel delay cells at ss and 125 C
+   Seen: track_window 1.5994 ns at ss, 1.08 V, 125 C (scratch configuration,
+   ``--at temp=125``), against 1.82 ns at slow. The dlygate4sd3 deadlines grew by
+   0.12 to 0.14 ns hot, while the comparator's 1 mV decision fell from 0.99 to 0.79 ns.
+   Fix: both deadlines are chains of dlygate4sd1 and buffers; the window at ss and
+   125 C is now 0.02 ns wider than the cold one.
+
+clkgen: kl before the latest accepted decision
+   Tried: the window closing 0.27 ns after kl, to accept decisions up to 0.9 ns.
+   Seen: in a scratch deck of the real cdac and seven fine slices at slow, k changed
+   0.1 to 0.2 ns after kl, the units moved twice, and the residue was 20 mV off at clkf.
+   Fix: kl rises as the window closes, and a latch of own devices (kb low on co and
+   window, k its inverter) brings co to k in 0.22 ns instead of 0.40 ns, so a fired
+   output up to 0.82 ns after clkc is latched and settled within 0.05 ns of kl.
+
+clkgen: cdac break before make after the faster track path
+   Seen: with the kit nor2_2 for kl, the cdac's reference switches opened only 0.058 ns
+   (slow) and 0.034 ns (fast) before its track switches closed, against 0.14 and
+   0.07 ns before (scratch cdac deck, gate thresholds of each switch).
+   Fix: kl with 24 um nmos on end_pos: 0.112 to 0.119 ns at slow, 0.062 ns at fast.
+
+clkgen: strobes with the drawn comparator's clock wiring
+   Seen: the extracted 51 fF of clk wiring a comparator brought clkc and clkf to about
+   600 fF and the track window at slow from 1.83 to 1.65 ns.
+   Fix: inv_16 before the clkc driver, clkc and clkf drivers at inv_16 m=3 and the
+   strobe nand at m=6: 1.72 ns.
+
+clkgen: shorter residue and fine deadline chains
+   Tried: one buf_1 less between kl and clkf. It gave 0.52 ns with the schematic
+   comparator's clock load, and the residue was 4 to 6 mV off at clkf. Tried: the
+   fine deadline as dlygate4sd1 and buf_1. The bench's done case then lost to the
+   deadline at slow, and at typical the top plates closed 0.54 ns after clkf, the
+   comparator's 1 mV decision time there.
+   Fix: both chains kept at their longer form.
+
+cdac residue at the slow corner (open)
+   Seen: with every coarse decision latched before kl, three units to vrefp and four
+   to vrefn, the residue came within 0.25 LSB (2.3 mV) only 0.79 ns after kl at slow
+   and was 7 mV off at clkf, 0.61 ns after kl (scratch cdac deck). A unit going to
+   vrefn settles last: its nmos switch at 0.4 V has 0.68 V of gate drive at 1.08 V.
+   kl to clkf is the same chain as before. Making it 0.79 ns would take 0.18 ns from
+   the track window at slow.
+   Status: open, for the cdac.
+
+cmp layout: offset from clock coupling on one latch node
+   Cause: the first drawing ran the clock line of the resets in the latch
+   gap next to the latn line only (clk to latn 0.63 fF, to latp about
+   0.2 fF), and the clock spine of the array ran on one side only, along
+   the p scaling plate (clk to dp 0.91 fF, to dn 0.75 fF). The threshold
+   at code 32 of the extracted comparator lay beyond +10 mV at the fast
+   corner (cmp_decision.sp through a scratch copy of cmp.toml, searched
+   within +-10 mV), against 1.03 mV for the schematic.
+   Fix: the clock line runs between the latp and latn lines, and the
+   clock columns and spines are drawn on both sides, inside the supply
+   spines. Clock coupling is now 0.60/0.61 fF to latn/latp and
+   0.67/0.68 fF to dp/dn.
+
+cmp layout: first fault left two ports on one net
+   Cause: the valid label dropped on the fired wire shorts two ports, and
+   signoff refuses the extraction ("the ports valid and fired are
+   shorted"), so the row gives no value, which is no catch.
+   Fix: the fault drops the label on the middle strip of the valid nand's
+   n pair instead (tests/faults/cmp_valid_label_on_stack.patch).
+
+cmp layout: trim gain halved by the wiring of the drawn banks
+   Cause: on the extracted netlist the threshold at code 0 was -28.6 mV at
+   the fast corner against -69.0 mV for the schematic, and -70.6 mV for the
+   same extraction with its wiring capacitors removed (own threshold
+   search, code 0, scratch decks). Removing groups of wiring capacitors
+   from that netlist gave -40.8 mV without those of the switched bottom
+   plates (about 0.5 fF a unit to the supplies, clock and trim lines),
+   -35.1 mV without those of the bank nodes (3.5 to 4 fF each, mostly the
+   topmetal1 plate to the substrate) and -34.3 mV without those of the
+   drain nodes (7 fF each to the supplies and clock).
+   Tried: unit pitch from 2.6 x 4.6 um to 3.2 x 7.0 um with every plate
+   over bare substrate and away from the tracks, dummy rows removed, the
+   far end dummy of each row shorted to vdd on its own topmetal1, the
+   supply feed of the fixed loads moved away from the drain feed. Plate
+   to plate coupling fell from 0.52 to 0.19 fF and the bank nodes from
+   about 8.4 to 6.9 fF, but the threshold at code 0 only moved to
+   -28.4 mV at fast and -21.5 mV at slow.
+   Result: on the extracted comparator trim_range is 22.3 mV at slow
+   (``signoff sim signoff/adc6.toml trim --corner slow``), 24.8 mV at
+   typical and 28.6 mV at fast, and trim_step 1.64, 2.09 and 2.70 mV,
+   against 44.2, 52.0 and 63.3 mV and 1.63, 1.88 and 2.27 mV on the
+   schematic with its estimated wire loads. Typical and fast come from a
+   scratch copy of the trim bench that allows twenty search rounds: the
+   bench itself stops after ten with slot 2 (typical) or slot 0 (fast)
+   still 0.23 or 0.151 mV wide. The
+   largest steps are the carries 31 to 32, 15 to 16 and 47 to 48 (2.70,
+   2.47 and 2.24 mV at fast against 0.78 mV for a plain step), so an lsb
+   unit is now worth about 1/10.4 of an msb unit instead of 1/8.
+   Scaling every capacitor of the extracted netlist by 2 (units, scaling
+   capacitors and fixed loads, wiring unchanged) moved the threshold at
+   code 0 at slow from -21.5 to -36.1 mV but the decision time at slow
+   from 0.776 to 0.921 ns (cmp_decision.sp), so the bank cannot simply be
+   made stronger. Still open.
+
+cmp layout: drc while drawing
+   Met: metal1 area of the nand's inner strip, metal2 area of lone via
+   pads, metal1 notch between an ntap and the supply via, metal2 notch
+   between two close via pads, topmetal1 necks of 0.82 um where a row
+   strip met a capacitor plate, and a topmetal1 notch beside the low
+   scaling capacitor. Each was mended in layout/cmp.py.
+
+cmp layout: decision time on the extracted comparator
+   Result: 0.776 ns at slow, 0.540 ns at typical and 0.414 ns at fast for
+   inputs 1 mV either side of the threshold at code 32
+   (``signoff run signoff/cmp.toml``), against 0.688 ns at slow on the
+   schematic without wire loads. The threshold at code 32 is 2.14, 2.71
+   and 2.76 mV (slow, typical, fast) against 0.28 mV at slow and 1.03 mV
+   at fast on the schematic.
+
+cmp layout: not taken into adc6.toml yet
+   With its extracted trim range of 22 to 29 mV, the drawn comparator could
+   not trim the coarse comparators' offsets in the converter (the search
+   found codes from 13 to 36 with the schematic's range), so adc6.toml keeps
+   simulating the schematic comparator and judges trim_range and trim_step on
+   it. cmp.spice carries no wire loads, because the extraction brings them,
+   and the slices and the trim bench add the comparator's estimated pin
+   wiring until the layout is taken in. signoff/cmp.toml signs off the drawn
+   cell alone (DRC, LVS, extraction and decision_time).
+
+Converter with the revised clkgen
+   Result at typical: worst sine error 1 LSB, static error 1 LSB, 4 missing
+   codes (33, 42, 51, 59), DC inputs near coarse thresholds 4 and 7 within
+   1 LSB, residue gain 0.7527, codes c1 to c7 43 40 35 30 24 19 17 and f1
+   to f7 36 35 34 33 32 30 29; CPU search 2249 s, levels 1735 s, sine 759 s.
+   At slow: static error 1 LSB, 8 missing codes (4, 9, 16, 18, 37, 47, 55,
+   61), 2 LSB at 299.96 mV, the first sample after the input stepped from
+   0 V, residue gain 0.7295, codes 62 57 40 32 22 5 0 and 33 33 32 32 31 30
+   30; CPU search 2335 s, levels 1742 s (``signoff sim signoff/adc6.toml
+   converter --corner C`` in a copy of the work tree that became this
+   revision, 2026-12-20, on a machine loaded with other runs). Before the
+   revision, with the same search decks, typical gave 4 missing codes (33,
+   42, 50, 58) from codes 31 27 21 17 17 13 13 and the same fine codes.
+   Seen: the new clkgen moved the coarse strobe 0.1 ns nearer cnv, and the
+   coarse codes moved by up to 12 steps at typical. At slow coarse 1 and 7
+   end at codes 62 and 0: the coarse thresholds are drawn towards 0 V by
+   about the whole trim range, because the comparators decide on bottom
+   plates still far from the references. Coarse attenuation at clkc's 10%
+   point fell to 0.06 at typical and 0.12 at slow.
+   Status: missing_codes and near_thresholds (slow) in signoff/pending. The
+   coarse strobe's timing against the bottom plates' settling is the next
+   design step.

@@ -29,9 +29,10 @@ First review
      - A half-step unit in each trim bank, switched in by cal, lowers the
        threshold by half a step during the search so that it rounds. Every
        budget line is input-referred.
-     - threshold_error with search.mean_error_mv (search bench, not built
-       yet); the logic's Icarus test checks the rounded codes with
-       behavioural comparators.
+     - threshold_error with the signed errors that the search bench prints
+       (``make search``, outside CI for its CPU, signoff/pending); the
+       logic's Icarus test checks the rounded codes with behavioural
+       comparators.
    * - 2
      - A kT/C-sized cdac of about 100 fF a side left 21 fF for seven fine
        input pairs, so the residue gain G was about 0.5, not 0.75.
@@ -153,9 +154,10 @@ Second review
        its fixed schedule, and clkgen latches it in a flip-flop on the rising
        clk edge.
      - The logic's Icarus test (skip announces every code or select change
-       half a cycle ahead); the converter bench's transistor search. The
-       routed delay of that path is not constrained yet, because the flow is
-       not built.
+       half a cycle ahead); the core's own search on transistors
+       (``make converter-full``), which reached cal_done 188 cycles after
+       reset with every comparator trimmed. The routed delay of that path is
+       not constrained yet, because the flow is not built.
    * - 2
      - The cdac units first take the previous sample's latched coarse code
        when cnv rises, and draw 20 to 40 fC of history-dependent charge from
@@ -165,21 +167,25 @@ Second review
      - Each cdac unit's reference switches need cnv and the valid output of
        its own coarse comparator, so they stay open until that comparator has
        decided. valid<7:1> are cdac ports.
-     - static_levels (converter bench). A short run that shows the
-       threshold against the previous code is not built yet.
+     - static_levels and near_thresholds (DC inputs near coarse thresholds
+       4 and 7) at every corner. A rerun of one level chunk in descending
+       order showed a one-cycle memory of coarse 4 below 6.3 mV, not yet
+       separated from this case (doc/design_notes.rst).
    * - 3
      - The converter bench ran the full serial search, 64 levels and a sine
        in one transient, about an hour a corner, so CI could not meet its
        time.
      - medium
-     - In CI each coarse comparator is searched in a deck of its own slice
-       (18 cycles) and the fine comparators in sequence on one deck of the
-       whole fine section (97 cycles). The sine and the 64 levels then run
-       on adc6_core in parallel chunks loaded with those codes, with the
-       encoder in d_cosim.
-     - The CPU table in doc/design_notes.rst. The converter at the slow and
-       fast corners (make converter-corners) and the core's own serial
-       search (no deck yet) have no recorded run (signoff/pending).
+     - In CI the core's own search runs on adc6_core in two decks at once,
+       the coarse comparators in sequence and the fine ones in sequence
+       with the coarse ones held at the ends of their range (96 cycles
+       each). The 64 levels, the DC inputs near two coarse thresholds and
+       (typical) the sine then run on adc6_core in parallel chunks loaded
+       with those codes, with the encoder in d_cosim. Lean search decks
+       were tried first and found other codes (doc/design_notes.rst).
+     - The CPU table in doc/design_notes.rst; the converter at every
+       corner; the recorded run of the whole serial search
+       (``make converter-full``).
 
 Review of the first cut
 -----------------------
@@ -209,9 +215,8 @@ bench's core deck. Its findings are numbered on from the plan's review.
        and a fine deadline bound the conversion, done or the fine deadline
        ends it, and the end drives the track switches through one gate of
        break before make. The duty cycle no longer enters the timing.
-     - clkgen bench at every corner (track_window, done_to_track);
-       static_levels. static_levels at the slow corner is not run in CI
-       yet (signoff/pending).
+     - clkgen bench at every corner and at the four crossed corners
+       (track_window, done_to_track); static_levels at every corner.
    * - 14
      - A coarse comparator still deciding at the fine strobe left its cdac
        unit floating, while the encoder later counted its output. Near 0 V
@@ -222,9 +227,9 @@ bench's core deck. Its findings are numbered on from the plan's review.
        deadline in calibration and conversion. The cdac and the encoder
        take the same latched bits, so an undecided comparator counts as not
        fired in both.
-     - The clkgen bench checks the captured bits. The converter bench's DC
-       inputs at +-1, +-10 and +-40 uV around 0 V and just below +300 mV
-       at the slow corner are not built yet (signoff/pending).
+     - The clkgen bench checks the captured bits; near_thresholds, the
+       converter bench's DC inputs at +-1, +-10 and +-40 uV around 0 V and
+       just below +300 mV, every code within 1 LSB at every corner.
    * - 15
      - The 50 um input pairs of the first cut loaded the residue, so the
        residue gain was 0.28 against 0.78 and the fine section resolved
@@ -242,11 +247,12 @@ bench's core deck. Its findings are numbered on from the plan's review.
        so the codes they found did not carry over to the core's residue
        gain.
      - high
-     - The fine comparators are searched in sequence on one deck of the
-       whole fine section (sampler, ladder, mux, cdac and all seven fine
-       slices), as the core orders and parks them.
-     - converter.search_residue_gain beside converter.residue_gain;
-       static_levels; missing_codes.
+     - The fine comparators are searched in sequence with all seven fine
+       slices on the cdac, as the core orders and parks them: in CI on
+       adc6_core itself, in the search bench on the whole fine section.
+     - The whole-fine-section deck and the core's own serial search found
+       the same fine codes at typical (doc/design_notes.rst);
+       converter.residue_gain; static_levels; missing_codes.
    * - 17
      - The benches did not fit CI. A core cycle took 40 to 70 s of CPU at
        typical, the search stage 33 CPU-minutes, and the plan as written
@@ -263,8 +269,8 @@ bench's core deck. Its findings are numbered on from the plan's review.
      - medium
      - Both terms are in the budget, and the largest step is designed to
        1.8 mV at the fast corner.
-     - trim_step; threshold_error with search.mean_error_mv (search bench,
-       not built yet).
+     - trim_step; threshold_error with the signed errors that the search
+       bench prints (``make search``, outside CI, signoff/pending).
    * - 19
      - The search's registers stayed clocked after calibration, 1.88 mW of
        the 4.24 mW total.
@@ -295,12 +301,16 @@ bench's core deck. Its findings are numbered on from the plan's review.
        cut's break-before-make chain onto 0.75 pF of trk left a track window
        of 0.7 to 1.4 ns at the slow corner.
      - high
-     - A coarse capture at clkc + 1.0 ns, a fine deadline that cal
-       lengthens by about 0.4 ns, dedicated drivers and one gate of break
-       before make from the end of conversion to trk. The track window is
-       2.55 ns at typical and 1.42 ns at slow (clkgen bench at commit
-       6162236), where it and done_to_track are still missed
-       (signoff/pending).
+     - A coarse latch set by each comparator's fired output, accepting
+       decisions up to 0.82 ns after clkc at slow, with kl rising as the
+       window closes; both deadlines of short-channel delay cells, the fine
+       one lengthened by cal; a done tree and track gates of own devices
+       skewed toward the timed edge, and one gate of break before make from
+       the end of conversion to trk. Track window 1.72, 2.90 and 3.43 ns and
+       done_to_track 0.71, 0.47 and 0.35 ns at slow, typical and fast
+       (``signoff sim signoff/adc6.toml clkgen``, 2026-12-20). The cdac
+       residue is still about 7 mV from its final value at clkf at slow
+       with mixed coarse decisions (doc/design_notes.rst).
      - clkgen bench (done_to_track, track_window) at every corner.
    * - 23
      - Range counted over 31 steps a side at slow and a 1.8 mV step at fast

@@ -25,44 +25,62 @@ Calibration", sections 3 and 4.
 
 ## Results
 
-Figures from `signoff sim signoff/adc6.toml BENCH --corner CORNER` on
-2026-12-20 (schematic, transistors): the converter at commit 6162236, the
-other benches in the work tree that became commit febd100 (which changed no
-circuit or deck). CI's own run prints every row again, and `signoff/pending`
-lists what is not met or not built.
+Figures from `signoff sim` runs on 2026-12-20 (schematic, transistors,
+unless marked extracted). The converter and clkgen figures come from the
+work tree that became this revision; trim, settle, standby and logic from the
+work tree that became commit febd100, whose circuits those benches simulate
+unchanged; power from commit 6162236, before the clkgen revision. The
+converter at the fast corner was not run with this revision before it was
+committed, so CI's own run gives its figures. CI prints every row again, and
+`signoff/pending` lists what is not met or not built.
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
 | conversion_typical (sine, worst code error) | 1 LSB at most | 1 | | | met |
-| static_levels (64 code centres) | 1 LSB at most | 1 | not run | not run | met at typical; pending at slow and fast |
-| missing_codes | 0 | 7 | not run | not run | missed (pending) |
+| static_levels (64 code centres) | 1 LSB at most | 1 | 1 | CI | met at typical and slow |
+| missing_codes | 0 | 4 | 8 | CI | missed (pending) |
+| near_thresholds (project row, DC inputs near 0 V and +300 mV) | 1 LSB at most | 1 | 2 | CI | missed at slow (pending) |
 | trim_range | 35 mV at least | 52.0 | 44.2 | 63.3 | met on the schematic |
+| trim_range, extracted cmp | 35 mV at least | 24.8 | 22.3 | 28.6 | missed; not judged yet (pending) |
 | trim_step | 2.5 mV at most | 1.88 | 1.63 | 2.27 | met on the schematic |
+| trim_step, extracted cmp | 2.5 mV at most | 2.09 | 1.64 | 2.70 | missed at fast; not judged yet (pending) |
 | settle_error | 0.5 mV at most | 0.052 | 0.319 | 0.087 | met |
 | ladder_standby | 1 uA at most | 0.0085 | 0.0008 | 0.338 | met |
-| power | 4.5 mW at most | 3.02 | | | met |
+| power | 4.5 mW at most | 3.02 | | | met at commit 6162236 |
 | calibration_cycles (logic bench) | 200 at most | 188 | | | met |
-| track_window (project row) | 1.6 ns at least | 2.55 | 1.42 | 3.03 | missed at slow (pending) |
-| done_to_track (project row) | 0.8 ns at most | 0.64 | 0.98 | 0.48 | missed at slow (pending) |
-| threshold_error, sndr, model_agreement, logic_bench, reset_test, flow rows | | | | | not built (pending) |
+| track_window (project row) | 1.6 ns at least | 2.90 | 1.72 | 3.43 | met |
+| done_to_track (project row) | 0.8 ns at most | 0.47 | 0.71 | 0.35 | met |
+| decision_time (signoff/cmp.toml, extracted cmp) | 0.8 ns at most | 0.540 | 0.776 | 0.414 | met |
+| threshold_error | 3.8 mV at most | see below | | | not measured in CI (pending) |
+| sndr, model_agreement, logic_bench, reset_test, flow rows | | | | | not built (pending) |
 
-Printed alongside: trim.range_cbi_mv 46.1, 39.0 and 56.5 (typical, slow,
-fast); settle.switch_drop_mv 0.26, 0.38 and 0.22; converter.residue_gain
-0.7465 and converter.search_residue_gain 0.7524 (typical); power.analog_mw
-2.86 and power.logic_mw 0.166. The converter's trim codes at typical came
-from its search stage: coarse 38, 32, 27, 23, 19, 15, 11 and fine 36, 35,
-34, 33, 32, 30, 29.
+The drawn comparator (layout/cmp.py, doc/cmp_layout.png) passes DRC, LVS
+and extraction in `signoff run signoff/cmp.toml` (2868 um2, 198.8 fF of
+wiring). Its threshold at code 32 in the trim bench is 3.13, 2.19 and
+4.34 mV extracted against 0.55, 0.28 and 1.03 mV on the schematic (typical,
+slow, fast). The wiring of its banks halves the trim gain, so adc6.toml
+keeps judging the trim rows on the schematic until the bank is redrawn.
 
-One slow-corner cycle of adc6_core takes about 115 s of CPU, so the
-converter searches each coarse comparator in a deck of its own slice with
-the sampler, ladder and mux (18 cycles), and the seven fine comparators in
-sequence on one deck of the whole fine section (97 cycles), then converts
-64 static levels and 33 sine samples on adc6_core in six parallel chunks
-loaded with those codes. The whole sign-off run takes about 81 CPU-minutes
-with each bench run alone, and at most about 103 in CI's run of commit
-b1d1904 (doc/design_notes.rst). The core's own serial search and the converter at
-the slow and fast corners are past CI's budget and have no recorded run
-yet.
+The converter's codes come from the core's own search on adc6_core, the
+coarse comparators in one deck and the fine ones in another at the same
+time (192 cycles), because lean search decks found coarse codes up to 6
+steps away from the core's. At typical the codes were 43 40 35 30 24 19 17
+(coarse) and 36 35 34 33 32 30 29 (fine). The core's whole serial search
+(`make converter-full`, before the clkgen revision) raised cal_done 188
+cycles after reset and gave the same fine codes. The search bench (`make
+search`, lean decks, outside CI) put the coarse thresholds of its first
+mismatch sample at typical 1.7 to 9.8 mV below their targets. The design
+notes record why: the coarse comparators decide before their bottom plates
+reach the references, and in calibration the fine comparators above the
+one searched are parked.
+
+Each block's shortest bench also met its rows at the four crossings of the
+specification's ranges that the locked corners leave out (`make crossed`,
+doc/design_notes.rst). From the runs above the converter takes about 215
+CPU-minutes at its three corners and the whole sign-off run about 240, under
+the 480-minute bound but above the 200 that two cores finish in CI's 120
+minutes. The table from CI's run of this revision is still to be written into
+the design notes.
 
 ## Use
 
@@ -70,11 +88,18 @@ yet.
 typical corner, and prints its trim codes, sine samples and static code
 table. `make test` runs the Python and logic tests, then `signoff run` on
 every configuration in `signoff/`. `bash .ci/run` installs what the tests
-need and calls `make test`.
+need and calls `make test`. `make layout` draws the comparator into
+build/layout/cmp.gds, which the sign-off of signoff/cmp.toml reads.
+
+Runs past CI's budget are make targets with recorded results:
+`make converter-full` (the core's whole serial search at typical, then the
+levels and the sine from its codes), `make search CORNER=...` (the search
+bench with each threshold measured after its search) and `make crossed`
+(each block's shortest bench at the crossed corners).
 
 The project needs `signoff`, the project's sign-off command, on the path,
 with ngspice 45, Icarus Verilog, Yosys and OpenSTA, and the IHP SG13G2 kit
-under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off.
+under `$PDK_ROOT`, and KLayout's Python module for `$PYTHON_EXE`. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 which lists every figure not met and every part not built yet.
 
@@ -84,8 +109,9 @@ which lists every figure not met and every part not built yet.
 |---|---|
 | circuits/ | one SPICE subcircuit a file: cmp, coarse_slice, fine_slice, cdac, sampler, ladder, refmux, vcm, clkgen, adc6_core |
 | rtl/ | sar_trim, cal_search, encoder, adc6_logic |
-| benches/ | ngspice decks and command benches, with d_cosim wrappers in benches/cosim/ |
+| benches/ | ngspice decks and command benches, with d_cosim wrappers in benches/cosim/, and the configurations of the make targets outside CI |
 | measure/ | code extraction, static and sine errors, bisection, power |
 | tests/ | pytest tests of the measurement code and the logic, the logic's Icarus benches, planted faults |
-| signoff/ | adc6.toml, the locked limits and the pending list |
-| doc/ | design review table, design notes |
+| layout/ | KLayout script that draws cmp, and the script of its plot |
+| signoff/ | adc6.toml, cmp.toml (the drawn comparator), the locked limits and the pending list |
+| doc/ | design review table, design notes, layout plot |
