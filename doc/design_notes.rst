@@ -74,6 +74,36 @@ two cores finish in CI's 120 minutes. On two cores the converter's longest
 chain is the fine deck (about 15 minutes alone) followed by six core chunks
 of about 7 minutes each, so about 37 minutes of wall time.
 
+CI's run of commit 4cd633c (``bash .ci/run`` in a fresh clone with an empty
+HOME, 2026-12-20, 8 cores shared with two other jobs, spec check 2441 s of
+wall time) ran the converter at all three corners from the core's own search.
+The converter and power figures are the CPU seconds that they print; for
+the deck benches the table gives the wall time from the run's command file
+to its log, an upper bound on the CPU of a one-thread ngspice run.
+
+========== ======== ======= ======= ==========================================
+bench      typical  slow    fast    note
+========== ======== ======= ======= ==========================================
+converter  5052     4428    4138    typical: search 2407, levels 1851, sine
+                                    794; slow: 2545, 1883; fast: 2422, 1716
+power      250      --      --      CPU of the core run (cpu_s)
+trim       204      209     193     wall, upper bound
+settle     139      199     136     wall, upper bound
+clkgen     74       71      64      wall, upper bound
+standby    31       38      31      wall, upper bound
+logic      1        --      --      wall
+cmp        about 60 s in all        signoff/cmp.toml: DRC, extraction,
+                                    decision_time and its fault
+========== ======== ======= ======= ==========================================
+
+The whole run used 14,805 s of CPU, or 247 CPU-minutes (user plus system
+time of ``.ci/run`` and all its children under ``/usr/bin/time``), in 42
+minutes of wall time. That is under the 480-minute bound and above the 200
+that two cores finish in CI's 120 minutes, so a 2-core machine would take
+about 125 minutes. The converter is 92% of it. The search bench with its 6 samples at
+3 corners would add about 480 CPU-minutes (about 1,660 s a sample at
+typical), so it runs outside CI (``make search``).
+
 Failures
 --------
 
@@ -748,3 +778,38 @@ Converter with the revised clkgen
    Status: missing_codes and near_thresholds (slow) in signoff/pending. The
    coarse strobe's timing against the bottom plates' settling is the next
    design step.
+
+Search bench
+   Built: benches/search.py runs one deck of the seven coarse channels (each
+   with its own input, references with the core's 10 pF decoupling, ladder,
+   sampler, mux switches and slice, on one clkgen) and one deck of the whole
+   fine section, and after each comparator's search bisects its threshold
+   on the input in the same run, with cal low. Every trial follows a
+   conversion at an input fixed for that comparator, so the comparator's
+   previous decision is always the same (benches/cosim/threshold_probe.sv).
+   Result (typical, mismatch sample 1, the circuits of commit 4cd633c):
+   coarse errors -0.09 to +0.66 mV, fine errors -0.82 to above +6.33 mV,
+   threshold_error 6.33 mV at fine 1; fast 6.06 mV at fine 1 with coarse
+   within 1.7 mV; at slow the coarse errors stay within 3.11 mV but no fine
+   comparator fired, because at the fine strobe the fine deck's residue was
+   about 0.75 (vin - 258 mV) in place of 0.75 (vin - 50 mV). The slow and
+   fast figures come from the same functions on decks run through
+   decks.fine_search, whose runs stopped one edge early (fixed since).
+   CPU: 456 s for the coarse deck and 1204 s for the fine deck at typical,
+   about 1,660 s a sample, so 6 samples at 3 corners come to about 480
+   CPU-minutes and the bench runs outside CI.
+   Memory: with a preset conversion above in place of below each trial, the
+   coarse thresholds after a fired conversion sat 0 to 0.9 mV lower.
+   Settings compared on a 10-cycle copy of the lean coarse deck at typical:
+   itl4 = 30 changed nothing (the rejected time points are truncation-error
+   ones); method = trap saved 27% of the iterations but the trim lines rang
+   to 1.211 V; reltol = 2e-3 saved 24% and was not taken further;
+   xtrtol = 14 on the whole coarse deck moved the codes by up to 5 steps.
+   The decks keep xtrtol = 7. They need ``.option rshunt=1e12`` and gmin
+   stepping before source stepping, without which the operating point
+   stops at a singular rppd node of the ladder at slow.
+   Still open: fine 1 to 3 sit 3 to 6 mV high at typical and fast, with the
+   residue the same in calibration and conversion; the candidates (the
+   parked fine comparators above the one searched, the fine deadline that
+   cal lengthens, memory, Cbi on the drain node) are not separated. The
+   fine deck at slow does not take k = 4 by the fine strobe.

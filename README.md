@@ -25,33 +25,31 @@ Calibration", sections 3 and 4.
 
 ## Results
 
-Figures from `signoff sim` runs on 2026-12-20 (schematic, transistors,
-unless marked extracted). The converter and clkgen figures come from the
-work tree that became this revision; trim, settle, standby and logic from the
-work tree that became commit febd100, whose circuits those benches simulate
-unchanged; power from commit 6162236, before the clkgen revision. The
-converter at the fast corner was not run with this revision before it was
-committed, so CI's own run gives its figures. CI prints every row again, and
-`signoff/pending` lists what is not met or not built.
+Figures from CI's run of commit 4cd633c (`bash .ci/run` in a fresh clone,
+2026-12-20), which printed every row below (schematic, transistors, unless
+marked extracted). The extracted trim figures come from
+`signoff sim signoff/adc6.toml trim` with cmp's layout key in a scratch copy
+of the configuration on the same day. `signoff/pending` lists what is not
+met or not built.
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
 | conversion_typical (sine, worst code error) | 1 LSB at most | 1 | | | met |
-| static_levels (64 code centres) | 1 LSB at most | 1 | 1 | CI | met at typical and slow |
-| missing_codes | 0 | 4 | 8 | CI | missed (pending) |
-| near_thresholds (project row, DC inputs near 0 V and +300 mV) | 1 LSB at most | 1 | 2 | CI | missed at slow (pending) |
+| static_levels (64 code centres) | 1 LSB at most | 1 | 1 | 1 | met |
+| missing_codes | 0 | 4 | 8 | 8 | missed (pending) |
+| near_thresholds (project row, DC inputs near 0 V and +300 mV) | 1 LSB at most | 1 | 2 | 1 | missed at slow (pending) |
 | trim_range | 35 mV at least | 52.0 | 44.2 | 63.3 | met on the schematic |
 | trim_range, extracted cmp | 35 mV at least | 24.8 | 22.3 | 28.6 | missed; not judged yet (pending) |
 | trim_step | 2.5 mV at most | 1.88 | 1.63 | 2.27 | met on the schematic |
 | trim_step, extracted cmp | 2.5 mV at most | 2.09 | 1.64 | 2.70 | missed at fast; not judged yet (pending) |
 | settle_error | 0.5 mV at most | 0.052 | 0.319 | 0.087 | met |
 | ladder_standby | 1 uA at most | 0.0085 | 0.0008 | 0.338 | met |
-| power | 4.5 mW at most | 3.02 | | | met at commit 6162236 |
+| power | 4.5 mW at most | 2.76 | | | met |
 | calibration_cycles (logic bench) | 200 at most | 188 | | | met |
 | track_window (project row) | 1.6 ns at least | 2.90 | 1.72 | 3.43 | met |
 | done_to_track (project row) | 0.8 ns at most | 0.47 | 0.71 | 0.35 | met |
 | decision_time (signoff/cmp.toml, extracted cmp) | 0.8 ns at most | 0.540 | 0.776 | 0.414 | met |
-| threshold_error | 3.8 mV at most | see below | | | not measured in CI (pending) |
+| threshold_error | 3.8 mV at most | 6.33 | see below | 6.06 | missed in the search bench, outside CI (pending) |
 | sndr, model_agreement, logic_bench, reset_test, flow rows | | | | | not built (pending) |
 
 The drawn comparator (layout/cmp.py, doc/cmp_layout.png) passes DRC, LVS
@@ -65,22 +63,24 @@ The converter's codes come from the core's own search on adc6_core, the
 coarse comparators in one deck and the fine ones in another at the same
 time (192 cycles), because lean search decks found coarse codes up to 6
 steps away from the core's. At typical the codes were 43 40 35 30 24 19 17
-(coarse) and 36 35 34 33 32 30 29 (fine). The core's whole serial search
+(coarse) and 36 35 34 33 32 30 29 (fine), at slow 62 57 40 32 22 5 0 and 33
+33 32 32 31 30 30, where coarse 1 and 7 reach the ends of their range. The core's whole serial search
 (`make converter-full`, before the clkgen revision) raised cal_done 188
 cycles after reset and gave the same fine codes. The search bench (`make
-search`, lean decks, outside CI) put the coarse thresholds of its first
-mismatch sample at typical 1.7 to 9.8 mV below their targets. The design
-notes record why: the coarse comparators decide before their bottom plates
-reach the references, and in calibration the fine comparators above the
-one searched are parked.
+search`, outside CI) put the coarse thresholds of its first mismatch
+sample within 0.7 mV of their targets at typical and within 3.1 mV at
+every corner, but fine 1 to 3 sat 3 to 6 mV high, and at slow its fine deck
+fired no fine comparator. The design notes record the causes found so far:
+the coarse comparators decide before their bottom plates reach the
+references, and in calibration the fine comparators above the one searched
+are parked.
 
 Each block's shortest bench also met its rows at the four crossings of the
 specification's ranges that the locked corners leave out (`make crossed`,
-doc/design_notes.rst). From the runs above the converter takes about 215
-CPU-minutes at its three corners and the whole sign-off run about 240, under
-the 480-minute bound but above the 200 that two cores finish in CI's 120
-minutes. The table from CI's run of this revision is still to be written into
-the design notes.
+doc/design_notes.rst). CI's run took 247 CPU-minutes (the converter 92% of
+it) and 42 minutes of wall time on 8 cores, under the 480-minute bound but
+above the 200 that two cores finish in CI's 120 minutes
+(doc/design_notes.rst, CPU of each bench).
 
 ## Use
 
