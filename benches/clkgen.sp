@@ -107,25 +107,25 @@ xlkn bus trk bus 0 sg13_lv_nmos w=4u l=0.35u ng=2 m=44 as=1.36p ad=0.76p ps=9.36
 xlkns low trk low 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xlkp bus trkb bus bus sg13_lv_pmos w=4u l=0.13u ng=2 m=44 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xlkps high trkb high vpwr sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* reference switches: in each coarse slice 1.2 um of pmos and 0.6 um of nmos for each of
+* reference switches: in each coarse slice 3 um of pmos and 1.5 um of nmos for each of
 * its 8 units, in the cdac those of unit 8 and the half unit
-xlcn low cnv low 0 sg13_lv_nmos w=0.6u l=0.13u m=56 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xlcn low cnv low 0 sg13_lv_nmos w=1.5u l=0.13u m=56 as=0.5p ad=0.5p ps=3.68u pd=3.68u
 xlcnc low cnv low 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xlcp high cnvb high vpwr sg13_lv_pmos w=1.2u l=0.13u m=56 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xlcp high cnvb high vpwr sg13_lv_pmos w=3u l=0.13u m=56 as=1p ad=1p ps=6.68u pd=6.68u
 xlcpc high cnvb high vpwr sg13_lv_pmos w=8u l=0.13u ng=2 m=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * comparator clock pins, 7 on each strobe, as in cmp: tail, drain and latch resets, 4 bank
-* resets of 0.4 um, 29 bottom-plate resets of 0.15 um, and the 51 fF of clk wiring that
-* the extraction of the drawn cmp gives (layout of 2026-12-20)
-xlcct 0 clkc 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=7 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* resets of 0.4 um, 29 bottom-plate resets of 0.15 um, and the 52 fF of clk wiring that
+* the extraction of the drawn cmp gives (layout of 2026-12-21)
+xlcct 0 clkc 0 0 sg13_lv_nmos w=12u l=0.13u ng=6 m=7 as=2.72p ad=2.04p ps=18.72u pd=14.28u
 xlccr vpwr clkc vpwr vpwr sg13_lv_pmos w=1u l=0.13u m=14 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlccl vpwr clkc vpwr vpwr sg13_lv_pmos w=0.4u l=0.13u m=42 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xlccb vpwr clkc vpwr vpwr sg13_lv_pmos w=0.15u l=0.13u m=203 as=0.051p ad=0.0285p ps=0.98u pd=0.53u
-xlccw clkc 0 cparasitic c=357f
-xlcft 0 clkf 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=7 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlccw clkc 0 cparasitic c=363f
+xlcft 0 clkf 0 0 sg13_lv_nmos w=12u l=0.13u ng=6 m=7 as=2.72p ad=2.04p ps=18.72u pd=14.28u
 xlcfr vpwr clkf vpwr vpwr sg13_lv_pmos w=1u l=0.13u m=14 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlcfl vpwr clkf vpwr vpwr sg13_lv_pmos w=0.4u l=0.13u m=42 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xlcfb vpwr clkf vpwr vpwr sg13_lv_pmos w=0.15u l=0.13u m=203 as=0.051p ad=0.0285p ps=0.98u pd=0.53u
-xlcfw clkf 0 cparasitic c=357f
+xlcfw clkf 0 cparasitic c=363f
 * cdac unit gating (kl on 14 nand inputs of 2 um nmos and 1.5 um pmos, k and kb on one
 * each) and the encoder's input on k, as the input devices of those gates
 xlkln 0 kl 0 0 sg13_lv_nmos w=2u l=0.13u m=14 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -19,89 +19,14 @@ vrn rn0 0 {vrefn}
 vclk clks 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
 rclk clks clk 50
 
-* One coarse comparator as in a lean deck of its own: input, references, ladder, mux switches,
-* sampler and slice. Only the channel's own tap pair is switched, from cal, and the other
-* switches stay in as off loads.
-.subckt channel vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal valid fired
-+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 s5 s4 s3 s2 s1 s0 sb5 sb4 sb3 sb2 sb1 sb0 params: i=4
+* one coarse comparator with its own input, references, ladder, mux switches and sampler
+.include coarse_channel.sp
 
-* input from the probe's word, 0.05 mV a step around the ideal threshold, through 100 ohm a side
+* input from the probe's word, 0.05 mV a step around the ideal threshold
+.subckt word_input vdiff w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 params: i=4
 .param threshold={(i - 4)*(vrefp - vrefn)/4}
 bvin vdiff 0 v={threshold} + 5e-5*(1*v(w0) + 2*v(w1) + 4*v(w2) + 8*v(w3) + 16*v(w4) + 32*v(w5) + 64*v(w6) + 128*v(w7) + 256*v(w8) + 512*v(w9) + 1024*v(w10) + 2048*v(w11) - 2048)
-bip ip 0 v=0.6 + 0.5*v(vdiff)
-bin in 0 v=0.6 - 0.5*v(vdiff)
-rip ip vinp 100
-rin in vinn 100
-
-* references through 5 ohm and 1 nH, with the core's decoupling
-lrp rp0 rp1 1n
-rrp rp1 refp 5
-lrn rn0 rn1 1n
-rrn rn1 refn 5
-xdrp refp 0 cap_cmim w=81.6u l=81.6u
-xdrn refn 0 cap_cmim w=81.6u l=81.6u
-xwrp refp 0 cparasitic c=100f
-xwrn refn 0 cparasitic c=100f
-
-* calibration path
-xdcal cal b_cal vpwr 0 sg13g2_inv_1
-xical calb cal vpwr 0 sg13g2_inv_2
-xsamp vinp vinn vcalp vcaln cal busp busn vpwr 0 sampler
-xlad refp refn cal calb t8 t16 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40
-+ t48 t56 0 vpwr ladder
-.if (i == 1)
-xswitches t8 t16 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t48 t56
-+ cal 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ calb vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vcalp vcaln 0 refmux_switches
-.elseif (i == 2)
-xswitches t8 t16 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t48 t56
-+ 0 cal 0 0 0 0 0 0 0 0 0 0 0 0
-+ vpwr calb vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vcalp vcaln 0 refmux_switches
-.elseif (i == 3)
-xswitches t8 t16 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t48 t56
-+ 0 0 cal 0 0 0 0 0 0 0 0 0 0 0
-+ vpwr vpwr calb vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vcalp vcaln 0 refmux_switches
-.elseif (i == 4)
-xswitches t8 t16 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t48 t56
-+ 0 0 0 cal 0 0 0 0 0 0 0 0 0 0
-+ vpwr vpwr vpwr calb vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vcalp vcaln 0 refmux_switches
-.elseif (i == 5)
-xswitches t8 t16 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t48 t56
-+ 0 0 0 0 cal 0 0 0 0 0 0 0 0 0
-+ vpwr vpwr vpwr vpwr calb vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vcalp vcaln 0 refmux_switches
-.elseif (i == 6)
-xswitches t8 t16 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t48 t56
-+ 0 0 0 0 0 cal 0 0 0 0 0 0 0 0
-+ vpwr vpwr vpwr vpwr vpwr calb vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vcalp vcaln 0 refmux_switches
-.elseif (i == 7)
-xswitches t8 t16 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t48 t56
-+ 0 0 0 0 0 0 cal 0 0 0 0 0 0 0
-+ vpwr vpwr vpwr vpwr vpwr vpwr calb vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vcalp vcaln 0 refmux_switches
-.endif
-
-* slice, trim lines from the logic through 1 kohm
-xslice busp busn refp refn vcm top topb trk trkb cnv cnvb clkc cal outp outn valid fired
-+ trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vpwr 0 coarse_slice i={i}
-rtrim5 s5 trim5 1k
-rtrim4 s4 trim4 1k
-rtrim3 s3 trim3 1k
-rtrim2 s2 trim2 1k
-rtrim1 s1 trim1 1k
-rtrim0 s0 trim0 1k
-rtrimb5 sb5 trimb5 1k
-rtrimb4 sb4 trimb4 1k
-rtrimb3 sb3 trimb3 1k
-rtrimb2 sb2 trimb2 1k
-rtrimb1 sb1 trimb1 1k
-rtrimb0 sb0 trimb0 1k
-.ends channel
+.ends word_input
 
 xvcm vcm vpwr 0 vcm
 
@@ -110,26 +35,26 @@ xvcm vcm vpwr 0 vcm
 xclk clk skip cal f1 f2 f3 f4 f5 f6 f7 v1 v2 v3 v4 v5 v6 v7 0 0 0 0 0 0 0
 + top topb trk trkb cnv cnvb kl k1 k2 k3 k4 k5 k6 k7 kb1 kb2 kb3 kb4 kb5 kb6 kb7 clkc clkf clkd
 + vpwr 0 clkgen
-xc1 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v1 f1
-+ w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w1_6 w1_7 w1_8 w1_9 w1_10 w1_11
+xw1 d1 w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w1_6 w1_7 w1_8 w1_9 w1_10 w1_11 word_input i=1
+xc1 d1 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v1 f1
 + s1_5 s1_4 s1_3 s1_2 s1_1 s1_0 sb1_5 sb1_4 sb1_3 sb1_2 sb1_1 sb1_0 channel i=1
-xc2 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v2 f2
-+ w2_0 w2_1 w2_2 w2_3 w2_4 w2_5 w2_6 w2_7 w2_8 w2_9 w2_10 w2_11
+xw2 d2 w2_0 w2_1 w2_2 w2_3 w2_4 w2_5 w2_6 w2_7 w2_8 w2_9 w2_10 w2_11 word_input i=2
+xc2 d2 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v2 f2
 + s2_5 s2_4 s2_3 s2_2 s2_1 s2_0 sb2_5 sb2_4 sb2_3 sb2_2 sb2_1 sb2_0 channel i=2
-xc3 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v3 f3
-+ w3_0 w3_1 w3_2 w3_3 w3_4 w3_5 w3_6 w3_7 w3_8 w3_9 w3_10 w3_11
+xw3 d3 w3_0 w3_1 w3_2 w3_3 w3_4 w3_5 w3_6 w3_7 w3_8 w3_9 w3_10 w3_11 word_input i=3
+xc3 d3 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v3 f3
 + s3_5 s3_4 s3_3 s3_2 s3_1 s3_0 sb3_5 sb3_4 sb3_3 sb3_2 sb3_1 sb3_0 channel i=3
-xc4 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v4 f4
-+ w4_0 w4_1 w4_2 w4_3 w4_4 w4_5 w4_6 w4_7 w4_8 w4_9 w4_10 w4_11
+xw4 d4 w4_0 w4_1 w4_2 w4_3 w4_4 w4_5 w4_6 w4_7 w4_8 w4_9 w4_10 w4_11 word_input i=4
+xc4 d4 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v4 f4
 + s4_5 s4_4 s4_3 s4_2 s4_1 s4_0 sb4_5 sb4_4 sb4_3 sb4_2 sb4_1 sb4_0 channel i=4
-xc5 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v5 f5
-+ w5_0 w5_1 w5_2 w5_3 w5_4 w5_5 w5_6 w5_7 w5_8 w5_9 w5_10 w5_11
+xw5 d5 w5_0 w5_1 w5_2 w5_3 w5_4 w5_5 w5_6 w5_7 w5_8 w5_9 w5_10 w5_11 word_input i=5
+xc5 d5 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v5 f5
 + s5_5 s5_4 s5_3 s5_2 s5_1 s5_0 sb5_5 sb5_4 sb5_3 sb5_2 sb5_1 sb5_0 channel i=5
-xc6 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v6 f6
-+ w6_0 w6_1 w6_2 w6_3 w6_4 w6_5 w6_6 w6_7 w6_8 w6_9 w6_10 w6_11
+xw6 d6 w6_0 w6_1 w6_2 w6_3 w6_4 w6_5 w6_6 w6_7 w6_8 w6_9 w6_10 w6_11 word_input i=6
+xc6 d6 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v6 f6
 + s6_5 s6_4 s6_3 s6_2 s6_1 s6_0 sb6_5 sb6_4 sb6_3 sb6_2 sb6_1 sb6_0 channel i=6
-xc7 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v7 f7
-+ w7_0 w7_1 w7_2 w7_3 w7_4 w7_5 w7_6 w7_7 w7_8 w7_9 w7_10 w7_11
+xw7 d7 w7_0 w7_1 w7_2 w7_3 w7_4 w7_5 w7_6 w7_7 w7_8 w7_9 w7_10 w7_11 word_input i=7
+xc7 d7 vpwr rp0 rn0 vcm top topb trk trkb cnv cnvb clkc b_cal v7 f7
 + s7_5 s7_4 s7_3 s7_2 s7_1 s7_0 sb7_5 sb7_4 sb7_3 sb7_2 sb7_1 sb7_0 channel i=7
 
 * logic in d_cosim, reset released at the time release

@@ -2,10 +2,11 @@
 """Whole-converter bench: adc6 on transistors with its logic in d_cosim.
 
 The trim codes come from the core's own search at this corner, run on adc6_core
-(benches/core_search.sp) in four decks: the coarse comparators in two parallel
-decks, then the fine ones in two. adc6_core (benches/core_run.sp) then converts
-the 64 static levels, the DC inputs near coarse thresholds 4 and 7 and, at the
-typical corner, a sine, in parallel chunks loaded with those codes.
+(benches/core_search.sp) in two decks at once: the coarse comparators in one, and
+the fine ones in the other with the coarse codes held. adc6_core
+(benches/core_run.sp) then converts the 64 static levels, the DC inputs near
+coarse thresholds 4 and 7 and, at the typical corner, a sine, in parallel chunks
+loaded with those codes.
 """
 
 import math
@@ -36,10 +37,10 @@ CORE_WAVES = ["clk", "vinp", "vinn", "busp", "busn", "top", "clkf", "resp", "res
 
 
 def stepping():
-    """Operating-point options for adc6_core. Source stepping straight away is fastest, but
-    with slow devices the ladder's rppd nodes leave its matrix singular, and only gmin
-    stepping first finds the operating point there."""
-    return "" if os.environ.get("SIGNOFF_PROCESS") == "ss" else "noopiter gminsteps=0"
+    """Operating-point options for adc6_core: gmin stepping before source stepping. Source
+    stepping straight away leaves the ladder's rppd nodes singular with slow devices, and with
+    the extracted comparator it ended one typical run at a NaN operating point."""
+    return ""
 
 
 def core_run(env, folder, codes, sources, cycles):

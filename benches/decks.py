@@ -3,9 +3,10 @@ d_cosim, and the trim searches.
 
 The coarse comparators are searched side by side in one deck (benches/coarse_search.sp), each
 with its own input, sampler, ladder and mux switches as a lean deck of its own would hold, on
-one clock generator. The fine comparators are searched in sequence on one deck of the whole
-fine section (benches/fine_search.sp). Both decks run in parallel, and either can go on to
-bisect every threshold on the input after the search. Benches that simulate adc6_core
+one clock generator, and the capture bench shares that channel (benches/coarse_channel.sp).
+The fine comparators are searched in sequence on one deck of the whole fine section
+(benches/fine_search.sp). Both decks run in parallel, and either can go on to bisect every
+threshold on the input after the search. Benches that simulate adc6_core
 (benches/core_run.sp) use the same folders.
 """
 
@@ -38,7 +39,8 @@ READ_MARGIN = 0.3e-9
 # ngspice's own transient tolerance, which d_cosim devices would otherwise cut to 1
 XTRTOL = 7
 LEVELS_ABOVE = ["circuits/coarse_slice.spice", "circuits/fine_slice.spice", "circuits/adc6_core.spice"]
-DECKS = ["benches/coarse_search.sp", "benches/fine_search.sp", "benches/core_run.sp", "benches/core_search.sp"]
+DECKS = ["benches/coarse_search.sp", "benches/coarse_channel.sp", "benches/fine_search.sp", "benches/core_run.sp",
+         "benches/core_search.sp", "benches/capture.sp"]
 RTL = ["rtl/clock_gate.sv", "rtl/sar_trim.sv", "rtl/cal_search.sv", "rtl/encoder.sv", "rtl/adc6_logic.sv"]
 PROBE = ["benches/cosim/threshold_probe.sv"]
 COARSE_WAVES = ["top", "clk", "trial"] + [f"k{i}" for i in range(1, 8)] + \
@@ -142,10 +144,12 @@ def prepare(env, folder, stimulus, stepping="noopiter gminsteps=0"):
         + "".join(f"osdi {osdi / model}\n" for model in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]))
 
 
-def run_deck(folder, deck):
+def run_deck(folder, deck, digital=True):
     """Runs one deck in its folder; returns the log and the CPU seconds that ngspice used.
 
-    No wall-clock limit of its own: the bench's time-out in signoff/adc6.toml ends a hung run."""
+    ngspice reports taking xtrtol only in a deck with event-driven devices, so a deck without
+    them (digital False) is not checked for it. No wall-clock limit of its own: the bench's
+    time-out in signoff/adc6.toml ends a hung run."""
     log = folder / "run.log"
     with open(log, "w") as stream:
         # the run folder's .spiceinit must win over the one that signoff points ngspice to
@@ -153,7 +157,7 @@ def run_deck(folder, deck):
                         stderr=subprocess.STDOUT, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
         process.wait()
     text = log.read_text(errors="replace")
-    if f"Override trtol to {XTRTOL}" not in text:
+    if digital and f"Override trtol to {XTRTOL}" not in text:
         fail(f"{folder.name} did not take xtrtol = {XTRTOL} from its .spiceinit")
     if process.returncode != 0 or "simulation interrupted" in text or "Transient solution failed" in text:
         tail = "\n".join(text.splitlines()[-20:])

@@ -34,30 +34,6 @@ vtrimb1 trimb1 0 {vdd*(1 - floor(code/2) + 2*floor(code/4))}
 vtrimb0 trimb0 0 {vdd*(1 - code + 2*floor(code/2))}
 xdut inp inn clk cal outp outn valid fired dp dn trim5 trim4 trim3 trim2 trim1 trim0
 + trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd 0 cmp
-* the comparator's own wiring, estimated, on its pins; the extracted layout replaces it
-* once adc6.toml takes cmp's layout
-xwirecmpinp inp 0 cparasitic c=1f
-xwirecmpinn inn 0 cparasitic c=1f
-xwirecmpclk clk 0 cparasitic c=4f
-xwirecmpcal cal 0 cparasitic c=1f
-xwirecmpdp dp 0 cparasitic c=2f
-xwirecmpdn dn 0 cparasitic c=2f
-xwirecmpoutp outp 0 cparasitic c=1.5f
-xwirecmpoutn outn 0 cparasitic c=1.5f
-xwirecmpvalid valid 0 cparasitic c=1.5f
-xwirecmpfired fired 0 cparasitic c=1.5f
-xwirecmptrim5 trim5 0 cparasitic c=1f
-xwirecmptrim4 trim4 0 cparasitic c=1f
-xwirecmptrim3 trim3 0 cparasitic c=1f
-xwirecmptrim2 trim2 0 cparasitic c=1f
-xwirecmptrim1 trim1 0 cparasitic c=1f
-xwirecmptrim0 trim0 0 cparasitic c=1f
-xwirecmptrimb5 trimb5 0 cparasitic c=1f
-xwirecmptrimb4 trimb4 0 cparasitic c=1f
-xwirecmptrimb3 trimb3 0 cparasitic c=1f
-xwirecmptrimb2 trimb2 0 cparasitic c=1f
-xwirecmptrimb1 trimb1 0 cparasitic c=1f
-xwirecmptrimb0 trimb0 0 cparasitic c=1f
 .ends
 
 * the same around a fine slice with the largest Cbi
@@ -226,10 +202,10 @@ let high = 0.5*vdd
 setplot
 
 * five rounds reach every bracket at the locked corners; away from them the first guesses
-* are poorer, so rounds go on while a bracket is open, up to ten
+* are poorer, so rounds go on while a bracket is open, up to twenty
 let iteration = 0
 let open = $slots
-while iteration < 5 | (open > 0 & iteration < 10)
+while iteration < 5 | (open > 0 & iteration < 20)
 
   * inputs
   let k = 0

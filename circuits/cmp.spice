@@ -8,8 +8,9 @@ xinp dp inp tail vss sg13_lv_nmos w=4.5u l=0.22u ng=2 as=1.53p ad=0.855p ps=10.3
 xinn dn inn tail vss sg13_lv_nmos w=4.5u l=0.22u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 
 * tail
-* same ratio to the pair as the replica in vcm
-xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* Three times the pair's width, so that the tail drops little of the supply and the pair runs
+* at a larger overdrive: the drain nodes discharge sooner and I/gm, hence the trim gain, rises.
+xtail tail clk vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 * Holds the tail at one level through long resets, so that a skipped cycle does not move
 * the next threshold. Long, so that only about 3 uA flow through the pair in reset.
 xkeep tail vdd vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -31,93 +32,101 @@ xresetlatp latp clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1
 
 * p bank, takes the complement
 * Bits 5 to 3 sit behind a large scaling capacitor and bits 2 to 0 behind a small one with a
-* fixed load, which makes an lsb unit worth 1/8 of an msb unit at the drain node. 105 fF keeps
-* the msb steps even. The small pair sets the lsb weight: 10 nm on its side moves every carry
-* step by about 5 %, so it is set for carry steps just under the average at the fast corner.
+* fixed load, which makes an lsb unit worth 1/8 of an msb unit at the drain node. About 170 fF
+* keeps the msb steps even. The small pair sets the lsb weight, and the carry steps are most
+* sensitive to the side of the small scaling capacitor: 0.2 um moves them by about a plain
+* step at the fast corner. That capacitor has no room to grow between the bank rows, so the
+* lsb weight is trimmed with the fixed load instead.
+* Units are 1.6 um rather than the smallest cmim, because the drawn bank nodes and bottom
+* plates carry several femtofarads of wiring each that would otherwise halve the trim gain.
+* An open unit still adds Cu*Cw/(Cu+Cw) through the wiring Cw on its bottom plate, and a
+* lone unit has the most of it per unit, so the bit 3 unit is drawn at 1.68 um to stay half
+* of bit 4. At the common size it came out about 6% light and left the carries from 7, 23,
+* 39 and 55 near zero.
 * The bank nodes reset to the drain node, not to vdd, so each scaling capacitor starts every
-* decision empty however short the reset. Reset to vdd, the 105 fF recharges through the
-* drain reset for nanoseconds and the threshold follows.
+* decision empty however short the reset. Reset to vdd, the large scaling capacitor recharges
+* through the drain reset for nanoseconds and the threshold follows.
 * Every bank node is on the top plates of its capacitors, so one topmetal1 plate carries it,
 * and the drain and switched nodes are on metal5 bottom plates.
-xscalehighp bankhighp dp cap_cmim w=8.31u l=8.31u
-xscalelowp banklowp dp cap_cmim w=3.30u l=3.30u
-xfixedlowp banklowp vss cap_cmim w=3.69u l=3.69u
+xscalehighp bankhighp dp cap_cmim w=10.5u l=10.5u
+xscalelowp banklowp dp cap_cmim w=4.16u l=4.16u
+xfixedlowp banklowp vss cap_cmim w=4.42u l=4.42u
 xresethighp bankhighp clk dp vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xresetlowp banklowp clk dp vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-* units are the smallest cmim that meets the area rule, switches and bottom-plate resets
-* 0.15 um with m equal to the bit weight and drains shared
-xunitp5_0 bankhighp bottomp5 cap_cmim w=1.15u l=1.15u
-xunitp5_1 bankhighp bottomp5 cap_cmim w=1.15u l=1.15u
-xunitp5_2 bankhighp bottomp5 cap_cmim w=1.15u l=1.15u
-xunitp5_3 bankhighp bottomp5 cap_cmim w=1.15u l=1.15u
+* switches and bottom-plate resets 0.15 um with m equal to the bit weight and drains shared
+xunitp5_0 bankhighp bottomp5 cap_cmim w=1.6u l=1.6u
+xunitp5_1 bankhighp bottomp5 cap_cmim w=1.6u l=1.6u
+xunitp5_2 bankhighp bottomp5 cap_cmim w=1.6u l=1.6u
+xunitp5_3 bankhighp bottomp5 cap_cmim w=1.6u l=1.6u
 xswitchp5 bottomp5 trimb5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xresetbottomp5 bottomp5 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
-xunitp4_0 bankhighp bottomp4 cap_cmim w=1.15u l=1.15u
-xunitp4_1 bankhighp bottomp4 cap_cmim w=1.15u l=1.15u
+xunitp4_0 bankhighp bottomp4 cap_cmim w=1.6u l=1.6u
+xunitp4_1 bankhighp bottomp4 cap_cmim w=1.6u l=1.6u
 xswitchp4 bottomp4 trimb4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
 xresetbottomp4 bottomp4 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
-xunitp3_0 bankhighp bottomp3 cap_cmim w=1.15u l=1.15u
+xunitp3_0 bankhighp bottomp3 cap_cmim w=1.68u l=1.68u
 xswitchp3 bottomp3 trimb3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomp3 bottomp3 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
-xunitp2_0 banklowp bottomp2 cap_cmim w=1.15u l=1.15u
-xunitp2_1 banklowp bottomp2 cap_cmim w=1.15u l=1.15u
-xunitp2_2 banklowp bottomp2 cap_cmim w=1.15u l=1.15u
-xunitp2_3 banklowp bottomp2 cap_cmim w=1.15u l=1.15u
+xunitp2_0 banklowp bottomp2 cap_cmim w=1.6u l=1.6u
+xunitp2_1 banklowp bottomp2 cap_cmim w=1.6u l=1.6u
+xunitp2_2 banklowp bottomp2 cap_cmim w=1.6u l=1.6u
+xunitp2_3 banklowp bottomp2 cap_cmim w=1.6u l=1.6u
 xswitchp2 bottomp2 trimb2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xresetbottomp2 bottomp2 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
-xunitp1_0 banklowp bottomp1 cap_cmim w=1.15u l=1.15u
-xunitp1_1 banklowp bottomp1 cap_cmim w=1.15u l=1.15u
+xunitp1_0 banklowp bottomp1 cap_cmim w=1.6u l=1.6u
+xunitp1_1 banklowp bottomp1 cap_cmim w=1.6u l=1.6u
 xswitchp1 bottomp1 trimb1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
 xresetbottomp1 bottomp1 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
-xunitp0_0 banklowp bottomp0 cap_cmim w=1.15u l=1.15u
+xunitp0_0 banklowp bottomp0 cap_cmim w=1.6u l=1.6u
 xswitchp0 bottomp0 trimb0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomp0 bottomp0 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 * half-step unit, taken off while cal is high
-xhalfp banklowp bottomhalfp cap_cmim w=1.15u l=1.15u
+xhalfp banklowp bottomhalfp cap_cmim w=1.6u l=1.6u
 xswitchhalfp bottomhalfp cal vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomhalfp bottomhalfp clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 
 * n bank, takes the code
-xscalehighn bankhighn dn cap_cmim w=8.31u l=8.31u
-xscalelown banklown dn cap_cmim w=3.30u l=3.30u
-xfixedlown banklown vss cap_cmim w=3.69u l=3.69u
+xscalehighn bankhighn dn cap_cmim w=10.5u l=10.5u
+xscalelown banklown dn cap_cmim w=4.16u l=4.16u
+xfixedlown banklown vss cap_cmim w=4.42u l=4.42u
 xresethighn bankhighn clk dn vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xresetlown banklown clk dn vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xunitn5_0 bankhighn bottomn5 cap_cmim w=1.15u l=1.15u
-xunitn5_1 bankhighn bottomn5 cap_cmim w=1.15u l=1.15u
-xunitn5_2 bankhighn bottomn5 cap_cmim w=1.15u l=1.15u
-xunitn5_3 bankhighn bottomn5 cap_cmim w=1.15u l=1.15u
+xunitn5_0 bankhighn bottomn5 cap_cmim w=1.6u l=1.6u
+xunitn5_1 bankhighn bottomn5 cap_cmim w=1.6u l=1.6u
+xunitn5_2 bankhighn bottomn5 cap_cmim w=1.6u l=1.6u
+xunitn5_3 bankhighn bottomn5 cap_cmim w=1.6u l=1.6u
 xswitchn5 bottomn5 trim5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xresetbottomn5 bottomn5 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
-xunitn4_0 bankhighn bottomn4 cap_cmim w=1.15u l=1.15u
-xunitn4_1 bankhighn bottomn4 cap_cmim w=1.15u l=1.15u
+xunitn4_0 bankhighn bottomn4 cap_cmim w=1.6u l=1.6u
+xunitn4_1 bankhighn bottomn4 cap_cmim w=1.6u l=1.6u
 xswitchn4 bottomn4 trim4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
 xresetbottomn4 bottomn4 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
-xunitn3_0 bankhighn bottomn3 cap_cmim w=1.15u l=1.15u
+xunitn3_0 bankhighn bottomn3 cap_cmim w=1.68u l=1.68u
 xswitchn3 bottomn3 trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomn3 bottomn3 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
-xunitn2_0 banklown bottomn2 cap_cmim w=1.15u l=1.15u
-xunitn2_1 banklown bottomn2 cap_cmim w=1.15u l=1.15u
-xunitn2_2 banklown bottomn2 cap_cmim w=1.15u l=1.15u
-xunitn2_3 banklown bottomn2 cap_cmim w=1.15u l=1.15u
+xunitn2_0 banklown bottomn2 cap_cmim w=1.6u l=1.6u
+xunitn2_1 banklown bottomn2 cap_cmim w=1.6u l=1.6u
+xunitn2_2 banklown bottomn2 cap_cmim w=1.6u l=1.6u
+xunitn2_3 banklown bottomn2 cap_cmim w=1.6u l=1.6u
 xswitchn2 bottomn2 trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xresetbottomn2 bottomn2 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
-xunitn1_0 banklown bottomn1 cap_cmim w=1.15u l=1.15u
-xunitn1_1 banklown bottomn1 cap_cmim w=1.15u l=1.15u
+xunitn1_0 banklown bottomn1 cap_cmim w=1.6u l=1.6u
+xunitn1_1 banklown bottomn1 cap_cmim w=1.6u l=1.6u
 xswitchn1 bottomn1 trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
 xresetbottomn1 bottomn1 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
-xunitn0_0 banklown bottomn0 cap_cmim w=1.15u l=1.15u
+xunitn0_0 banklown bottomn0 cap_cmim w=1.6u l=1.6u
 xswitchn0 bottomn0 trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomn0 bottomn0 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 * the matching half unit always stays in
-xhalfn banklown vdd cap_cmim w=1.15u l=1.15u
+xhalfn banklown vdd cap_cmim w=1.6u l=1.6u
 
 * valid and fired
 * valid is high once either latch node has fallen, and fired once latn has, so both come
 * one gate after the decision; the sr latch output follows two gates later
-* pmos long enough to switch before the latch nodes reach 0.4 V at the slow corner
-xvalidpn valid latn vdd vdd sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xvalidpp valid latp vdd vdd sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* pmos long enough to switch before the latch nodes reach 0.4 V at the slow corner, and wide,
+* because valid rises on one of them alone
+xvalidpn valid latn vdd vdd sg13_lv_pmos w=1.2u l=0.2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xvalidpp valid latp vdd vdd sg13_lv_pmos w=1.2u l=0.2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xvalidnn valid latn stack vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xvalidnp stack latp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -75,13 +75,14 @@ xntnb nb trk busn vss sg13_lv_nmos w=4u l=0.35u ng=2 as=1.36p ad=0.76p ps=9.36u 
 xptnb nb trkb busn busn sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * reference switches, on with cnv
-* pmos at 0.8 V and nmos at 0.4 V each have 0.4 V or more of overdrive at 1.08 V
-* widths follow the units on each node, so every bottom plate settles at the same rate,
-* within a few tens of ps at typical, before clkc
-xrpt pt cnvb vrefp vdd sg13_lv_pmos w={1.2u*i} l=0.13u as={0.41p*i} ad={0.41p*i} ps={2.4u*i+0.68u} pd={2.4u*i+0.68u}
-xrpb pb cnv vrefn vss sg13_lv_nmos w={0.6u*(8-i)} l=0.13u as={0.2p*(8-i)} ad={0.2p*(8-i)} ps={1.2u*(8-i)+0.68u} pd={1.2u*(8-i)+0.68u}
-xrnt nt cnv vrefn vss sg13_lv_nmos w={0.6u*i} l=0.13u as={0.2p*i} ad={0.2p*i} ps={1.2u*i+0.68u} pd={1.2u*i+0.68u}
-xrnb nb cnvb vrefp vdd sg13_lv_pmos w={1.2u*(8-i)} l=0.13u as={0.41p*(8-i)} ad={0.41p*(8-i)} ps={2.4u*(8-i)+0.68u} pd={2.4u*(8-i)+0.68u}
+* widths follow the units on each node, so every bottom plate settles at the same rate
+* At the slow corner the pmos at 0.8 V and the nmos at 0.4 V have only 0.2 to 0.3 V of
+* overdrive. With 1.2 and 0.6 um a unit the bottom plates were still far from the references
+* at the coarse decision, and coarse 1 and 7 sat 60 mV outside their taps at code 32.
+xrpt pt cnvb vrefp vdd sg13_lv_pmos w={3u*i} l=0.13u as={1p*i} ad={1p*i} ps={6u*i+0.68u} pd={6u*i+0.68u}
+xrpb pb cnv vrefn vss sg13_lv_nmos w={1.5u*(8-i)} l=0.13u as={0.5p*(8-i)} ad={0.5p*(8-i)} ps={3u*(8-i)+0.68u} pd={3u*(8-i)+0.68u}
+xrnt nt cnv vrefn vss sg13_lv_nmos w={1.5u*i} l=0.13u as={0.5p*i} ad={0.5p*i} ps={3u*i+0.68u} pd={3u*i+0.68u}
+xrnb nb cnvb vrefp vdd sg13_lv_pmos w={3u*(8-i)} l=0.13u as={1p*(8-i)} ad={1p*(8-i)} ps={6u*(8-i)+0.68u} pd={6u*(8-i)+0.68u}
 
 * top plates to vcm while tracking
 * the plates must return to vcm within the track phase, or the last decision leaks into
@@ -95,30 +96,6 @@ xpsn gn topb vcm vcm sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u p
 * the p-side array falls with vinp, so it drives inn: outp is high above the threshold
 xcmp gn gp clkc cal outp outn valid fired dp dn trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd vss cmp
 
-* the comparator's own wiring, estimated, on its pins; the extracted layout replaces it
-* once adc6.toml takes cmp's layout
-xwirecmpinp gn vss cparasitic c=1f
-xwirecmpinn gp vss cparasitic c=1f
-xwirecmpclk clkc vss cparasitic c=4f
-xwirecmpcal cal vss cparasitic c=1f
-xwirecmpdp dp vss cparasitic c=2f
-xwirecmpdn dn vss cparasitic c=2f
-xwirecmpoutp outp vss cparasitic c=1.5f
-xwirecmpoutn outn vss cparasitic c=1.5f
-xwirecmpvalid valid vss cparasitic c=1.5f
-xwirecmpfired fired vss cparasitic c=1.5f
-xwirecmptrim5 trim5 vss cparasitic c=1f
-xwirecmptrim4 trim4 vss cparasitic c=1f
-xwirecmptrim3 trim3 vss cparasitic c=1f
-xwirecmptrim2 trim2 vss cparasitic c=1f
-xwirecmptrim1 trim1 vss cparasitic c=1f
-xwirecmptrim0 trim0 vss cparasitic c=1f
-xwirecmptrimb5 trimb5 vss cparasitic c=1f
-xwirecmptrimb4 trimb4 vss cparasitic c=1f
-xwirecmptrimb3 trimb3 vss cparasitic c=1f
-xwirecmptrimb2 trimb2 vss cparasitic c=1f
-xwirecmptrimb1 trimb1 vss cparasitic c=1f
-xwirecmptrimb0 trimb0 vss cparasitic c=1f
 
 * wiring to the clock generator, which latches fired once valid is high; the sr latch
 * outputs stay local

@@ -15,30 +15,6 @@ xcbi dp vss cap_cmim w={side} l={side}
 xcbi dn vss cap_cmim w={side} l={side}
 .endif
 
-* the comparator's own wiring, estimated, on its pins; the extracted layout replaces it
-* once adc6.toml takes cmp's layout
-xwirecmpinp resp vss cparasitic c=1f
-xwirecmpinn resn vss cparasitic c=1f
-xwirecmpclk clkf vss cparasitic c=4f
-xwirecmpcal cal vss cparasitic c=1f
-xwirecmpdp dp vss cparasitic c=2f
-xwirecmpdn dn vss cparasitic c=2f
-xwirecmpoutp outp vss cparasitic c=1.5f
-xwirecmpoutn outn vss cparasitic c=1.5f
-xwirecmpvalid valid vss cparasitic c=1.5f
-xwirecmpfired fired vss cparasitic c=1.5f
-xwirecmptrim5 trim5 vss cparasitic c=1f
-xwirecmptrim4 trim4 vss cparasitic c=1f
-xwirecmptrim3 trim3 vss cparasitic c=1f
-xwirecmptrim2 trim2 vss cparasitic c=1f
-xwirecmptrim1 trim1 vss cparasitic c=1f
-xwirecmptrim0 trim0 vss cparasitic c=1f
-xwirecmptrimb5 trimb5 vss cparasitic c=1f
-xwirecmptrimb4 trimb4 vss cparasitic c=1f
-xwirecmptrimb3 trimb3 vss cparasitic c=1f
-xwirecmptrimb2 trimb2 vss cparasitic c=1f
-xwirecmptrimb1 trimb1 vss cparasitic c=1f
-xwirecmptrimb0 trimb0 vss cparasitic c=1f
 
 * wire loads
 xwireresp resp vss cparasitic c=2f

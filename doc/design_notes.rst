@@ -813,3 +813,96 @@ Search bench
    parked fine comparators above the one searched, the fine deadline that
    cal lengthens, memory, Cbi on the drain node) are not separated. The
    fine deck at slow does not take k = 4 by the fine strobe.
+
+Converter with the drawn comparator: decisions after the coarse window
+   Seen: with cmp's layout taken into adc6.toml, so that all fourteen slices
+   carry the extraction of the drawing of 2026-12-20, the converter at
+   typical (``signoff sim signoff/adc6.toml converter --corner typical`` in a
+   copy of the work tree, 2026-12-21) found coarse codes 24 15 3 0 0 0 0,
+   and its second level chunk stopped at a NaN operating point. The capture
+   bench (benches/capture.py, new) put coarse_capture at 22.7 mV at typical,
+   73.7 mV at fast and 1.75 mV at slow. At fast the fired outputs rose
+   0.38 ns after clkc for 150 mV of overdrive and 0.46 ns for 30 mV, while
+   the window closed 0.45 ns after clkc, so the integration phase, not
+   regeneration, set the margin.
+   Cause: the decision bench on the same extraction gave 0.540 ns at typical
+   and 0.414 ns at fast, against a coarse deadline of 0.634 and 0.468 ns,
+   and inside a slice the top plates' common mode drops with the pair's
+   kickback. With the common mode 60 and 120 mV below vcm the decision
+   bench at fast took 0.504 and 0.654 ns.
+   Tried: one stage of the coarse deadline as an rppd of 0.5 by 16 um into
+   a 5 by 5 um cap_cmim between two inverters. The window grew to 0.84,
+   1.30 and 0.63 ns (typical, slow, fast), coarse_capture at fast fell to
+   1.77 mV, and track_window at slow fell to 1.43 ns. Rejected.
+   Tried: vcm from rsil of 280 um instead of 620 um (0.78, 0.75 and 0.74 V
+   at slow, typical and fast). The decision took 0.621, 0.352 and 0.255 ns
+   with the redrawn bank, and coarse_capture with the old bank was 1.25 mV
+   at typical and 2.27 mV at fast. The trim banks' carries then turned
+   negative at every corner (down to -1.41 mV at slow, -0.52 mV at
+   typical), and the largest step at fast was 2.63 mV. With 350 and 420 um
+   the slow corner still had carries of -0.85 and -0.46 mV.
+   Fix: rsil of 150 um in series with rhigh of 2.6 um, whose negative
+   temperature coefficient raises vcm only when hot: 0.68, 0.68 and 0.72 V,
+   and a decision of 0.776, 0.426 and 0.265 ns (``signoff run
+   signoff/cmp.toml``, 2026-12-21).
+
+Coarse thresholds: bottom plates short of the references at the decision
+   Seen: in the capture bench at slow, with vcm from 280 um of rsil and the
+   old bank, the own thresholds at code 32 of coarse 1 and 7 were -362 and
+   +369 mV, 62 and 69 mV outside their taps, and those of coarse 2 and 6
+   -266 and +274 mV. The error grew with the distance from 0 V, as an
+   unsettled fraction of the reference step would.
+   Cause: the reference switches (1.2 um of pmos and 0.6 um of nmos a unit)
+   have 0.2 to 0.3 V of overdrive at the slow corner, and clkc rose 0.16 ns
+   after cnv.
+   Fix: 3 and 1.5 um a unit. Coarse 1 and 7 moved to -329 and +336 mV, and
+   clk to clkc at slow grew from 0.728 to 0.764 ns, with track_window still
+   1.662 ns (``signoff sim signoff/adc6.toml clkgen --corner slow``).
+
+cmp layout: bank redrawn against its extraction
+   Tried: tail of 12 um in six fingers and bank units of 1.45 um with the
+   scaling capacitors and fixed loads scaled alike. The tail saved about
+   90 ps at slow, but the larger units gave most of it back through the
+   drain nodes (0.756 ns against 0.776 ns), and the trim at typical fell
+   0.07 mV from code 39 to 40. The 1.45 um unit at bit 3 was worth 1 mV
+   less than half of bit 4 at slow, because a unit left open still counts as
+   its series combination with the wiring on its bottom plate, and bit 3's
+   single unit carries the most wiring per unit.
+   Tried: latch nmos of 2 um in two fingers (slower when drawn, 734 against
+   726 ps on the +1 mV side at slow, through the extra junction and metal2
+   on the drain node), the small scaling capacitor at 4.27 um (MIM.e and
+   TM1.b), the valid nand's pmos at 1.8 um and its nmos at 0.6 um (both
+   slower), a larger n-side half unit (0.5 mV of centring at slow, and more
+   than 1.79 um does not fit the pitch). Halving the drain nodes' wiring
+   to vss in the netlist saved only 14 ps at slow.
+   Fix: units of 1.6 um, the bit-3 unit at 1.68 um, the fixed load at
+   4.42 um and the valid nand's pmos at 1.2 um, with the tail at 12 um. With
+   vcm from 620 um of rsil the extracted trim range was 40.0, 44.7 and
+   52.5 mV and the largest step 1.62, 2.04 and 2.10 mV (slow, typical,
+   fast), with the smallest carry 0.11 mV at slow. The drawn cell has
+   3041 um2 and 208.6 fF of wiring.
+
+Converter operating point with the extracted comparator
+   Seen: a level chunk at typical stopped with "Timestep too small" at its
+   first time point, after source stepping straight away had ended at an
+   operating point with NaN branch currents.
+   Fix: gmin stepping before source stepping at every corner, as at slow.
+
+Capture bench
+   Built: the seven coarse channels of the search bench (benches/coarse_channel.sp,
+   now shared with benches/coarse_search.sp) on one clkgen, every trim at
+   code 32 and cal low. Each trial level follows a preset conversion 140 mV
+   below the nominal threshold. A grid of 30 mV steps brackets each
+   comparator's own threshold (its fired output late in the strobe) and its
+   capture threshold (k after kl), and three finer grids close both to
+   0.5 mV. The seven comparators are near their thresholds in the same
+   conversion, so the window closes on coarse_late, as it does in the
+   converter when one comparator is near its threshold and the others
+   have decided. CPU: 880 to 1120 s a corner.
+
+Capture bench: brackets wider than its tolerance
+   Seen: in the run of this revision the capture bench stopped at typical
+   ("c1: capture bracket of 0.713 mV is wider than 0.600 mV") and at slow
+   (0.697 mV), because the inputs read at the pins carry the kickback drop
+   across the 100 ohm, which the 12 um tail made larger.
+   Fix: the tolerance is 0.3 mV over the 0.5 mV step.

@@ -328,3 +328,10 @@ bench's core deck. Its findings are numbered on from the plan's review.
        first registered code of the input.
      - The logic's Icarus test checks every code registered while cal_done
        is high against the input.
+   * - 25
+     - Extracted, the drawn comparator decided after the coarse window, so
+       near-threshold coarse bits were lost.
+     - high
+     - vcm raised when hot, bank redrawn, wider reference switches.
+     - coarse_capture (capture bench) and static_levels, extracted, at
+       every corner.

@@ -24,7 +24,14 @@ PORTS = ["inp", "inn", "clk", "cal", "outp", "outn", "valid", "fired", "dp", "dn
 # unit cell of the trim banks
 PITCH_X = 3.2
 PITCH_Y = 7.0
-UNIT = 1.15
+UNIT = 1.6
+# the lone bit 3 unit carries more bottom-plate wiring per unit than the pairs and quads
+UNIT_BIT3 = 1.68
+HIGH = 10.5
+LOW = 4.16
+FIXED = 4.42
+# bottom plate of a cmim beyond its top plate
+RIM = 0.6
 ARRAY_Y = 22.0
 INNER = 18.5
 
@@ -169,22 +176,22 @@ def core(d):
         d.tap("ptap1", x, 0.5)
 
     # tail and keeper
-    tail = d.device("nmos", 4, 0.13, 0.0, 1.8, ng=2)
-    for index in (0, 2):
+    tail = d.device("nmos", 12, 0.13, 0.0, 1.8, ng=6)
+    for index in (0, 2, 4, 6):
         x = tail.strip(index)
         d.box("metal1", x - 0.08, 0.9, x + 0.08, 2.0)
-    d.box("poly", tail.gates[0][0], 1.35, tail.gates[1][2], 1.65)
-    d.box("poly", -1.2, 1.35, tail.gates[0][2], 1.65)
-    d.box("poly", tail.gates[0][0], 1.35, tail.gates[0][2], 1.82)
-    d.box("poly", tail.gates[1][0], 1.35, tail.gates[1][2], 1.82)
-    d.square("cont", -1.0, 1.5, 0.16)
-    d.via(-1.0, 1.5, 1, 2)
-    d.wire("metal2", -1.0, 1.5, -6.4, 1.5, 0.3)
+    d.box("poly", -2.4, 1.35, tail.gates[5][2], 1.65)
+    for gate in tail.gates:
+        d.box("poly", gate[0], 1.35, gate[2], 1.82)
+    d.square("cont", -2.2, 1.5, 0.16)
+    d.via(-2.2, 1.5, 1, 2)
+    d.wire("metal2", -2.2, 1.5, -6.4, 1.5, 0.3)
     d.via(-6.4, 1.5, 2, 3)
 
-    keep = d.device("nmos", 0.15, 4, 3.95, 2.65)
+    keep = d.device("nmos", 0.15, 4, 4.3, 2.65)
     d.via(keep.strip(0), 2.8, 1, 2)
-    d.via(tail.strip(1), 2.8, 1, 2)
+    for index in (1, 3, 5):
+        d.via(tail.strip(index), 2.8, 1, 2)
     d.wire("metal2", tail.strip(1), 2.8, keep.strip(0), 2.8, 0.3)
     d.box("metal1", keep.strip(1) - 0.08, 0.9, keep.strip(1) + 0.08, 2.8)
     d.gate_contact(keep, 0, 3.35, offset=5.5 - keep.gate(0))
@@ -319,7 +326,7 @@ def logic(d):
     d.box("metal1", -7.0, 20.8, 7.0, 21.4)
 
     # valid nand
-    pmos = d.device("pmos", 1.2, 0.2, 0.0, 18.4, ng=2)
+    pmos = d.device("pmos", 2.4, 0.2, 0.0, 17.8, ng=2)
     nmos = d.device("nmos", 0.6, 0.13, 0.0, 19.8, ng=2)
     for index in (0, 2):
         x = pmos.strip(index)
@@ -390,7 +397,7 @@ def unit_device(d, x, y, switch_track, reset_track, tracks):
     return drain
 
 
-def bank_row(d, row, units, names, side):
+def bank_row(d, row, units, names, side, sizes=None):
     """One row of the trim array: end dummies, eight unit columns, its own tracks.
 
     The plates sit above the row's own switches and tracks, over bare substrate, and
@@ -407,16 +414,20 @@ def bank_row(d, row, units, names, side):
     # topmetal1, which keeps its plate off the bank node.
     columns = list(range(1, 9)) if side == "p" else list(range(8, 0, -1))
     far = 9 if side == "p" else 0
-    for x in centres:
-        d.mim(x, centre_y, UNIT)
-    real = [centres[columns[index]] for index, (track, shorted) in enumerate(units) if track is not None]
-    last = max(real) if side == "p" else min(real)
-    d.box("topmetal1", outer * (INNER + 0.8), centre_y - 0.82, last - outer * 0.63, centre_y + 0.82)
-    d.box("topmetal1", last - outer * 2.27, centre_y - 0.82, -outer * 16.8, centre_y + 0.82)
+    sizes = sizes or {}
+    size_of = {column: sizes.get(track, UNIT) for column, (track, shorted) in zip(columns, units)}
+    for column, x in enumerate(centres):
+        d.mim(x, centre_y, size_of.get(column, UNIT))
+    real = [columns[index] for index, (track, shorted) in enumerate(units) if track is not None]
+    last_column = max(real) if side == "p" else min(real)
+    last = centres[last_column]
+    edge = size_of[last_column] / 2 + 0.055
+    d.box("topmetal1", outer * (INNER + 0.8), centre_y - 0.82, last - outer * edge, centre_y + 0.82)
+    d.box("topmetal1", last - outer * max(2.42, edge + 1.64), centre_y - 0.82, -outer * 16.8, centre_y + 0.82)
     for end in (-1, 1):
-        tab = end * (centres[-1] + 1.175)
+        tab = end * (centres[-1] + UNIT / 2 + RIM)
         d.box("metal5", tab, centre_y - 0.31, tab + end * 1.0, centre_y + 0.31)
-        d.top_via(tab + end * 0.58, centre_y)
+        d.top_via(end * (centres[-1] + 1.755), centre_y)
     x = centres[far]
     d.via(x, y + 4.7, 2, 5)
     d.wire("metal2", x, y + 4.7, x, y + 3.65, 0.29)
@@ -427,7 +438,8 @@ def bank_row(d, row, units, names, side):
     for column, (track, shorted) in zip(columns, units):
         x = centres[column]
         if track is None:
-            d.box("metal5", x - outer * 1.165, centre_y - 0.5, x - outer * (PITCH_X - 1.165), centre_y + 0.5)
+            reach = size_of[column] / 2 + RIM - 0.01
+            d.box("metal5", x - outer * reach, centre_y - 0.5, x - outer * (PITCH_X - reach), centre_y + 0.5)
             drains.append(None)
             continue
         drain = unit_device(d, x, y, track, track if shorted else 4, tracks)
@@ -486,7 +498,7 @@ def array(d):
             (4, "p", low_p, ["trimb2", "trimb1", "trimb0", "cal"]))
     feeds = {}
     for row, side, units, names in rows:
-        feeds[row] = bank_row(d, row, units, names, side)
+        feeds[row] = bank_row(d, row, units, names, side, {2: UNIT_BIT3} if units is high else None)
 
     # drain node to each bank reset, from the nearest plate of the scaling capacitors
     d.path("metal4", [(-14.8, feeds[1]), (-(INNER + 0.5), feeds[1])], 0.3)
@@ -509,31 +521,32 @@ def side_capacitors(d, side):
     high_y = ARRAY_Y + 5.675 + PITCH_Y / 2
     low_y = ARRAY_Y + 5.675 + 2.5 * PITCH_Y
 
-    # high bank: 8.31 um scaling capacitor, its plate on the drain node
-    d.mim(s * (INNER + 8.31 / 2), high_y, 8.31)
+    # high bank: scaling capacitor, its plate on the drain node
+    d.mim(s * (INNER + HIGH / 2), high_y, HIGH)
     row_y = ARRAY_Y + 5.675 + (0 if side == "p" else PITCH_Y)
     d.box("topmetal1", s * (INNER + 2.4), row_y - 0.82 * s * -1, s * (INNER + 0.3), high_y)
 
     # Low bank: scaling capacitor and fixed load. Topmetal1 stays inside the capacitors
     # except for the joins, because over the bottom-plate rings it adds to both.
-    scale_x = s * (INNER + 3.30 / 2)
-    fixed_x = s * (INNER + 3.30 + 1.62 + 3.69 / 2)
-    d.mim(scale_x, low_y, 3.30)
-    d.mim(fixed_x, low_y, 3.69)
+    scale_x = s * (INNER + LOW / 2)
+    fixed_x = s * (INNER + LOW + 1.62 + FIXED / 2)
+    d.mim(scale_x, low_y, LOW)
+    d.mim(fixed_x, low_y, FIXED)
     d.box("topmetal1", scale_x, low_y - 0.82, fixed_x, low_y + 0.82)
     row_y = ARRAY_Y + 5.675 + (3 if side == "p" else 2) * PITCH_Y
-    d.box("topmetal1", s * (INNER + 2.4), low_y, s * (INNER + 0.3), row_y + 0.82 * s * -1)
+    d.box("topmetal1", s * (INNER + 2.4), low_y, s * (INNER + 0.19), row_y + 0.82 * s * -1)
 
     # drain node: plates joined, fed from the core below
-    d.box("metal5", s * (INNER - 0.3), high_y + 4.155 + 0.3, s * (INNER + 0.7), low_y - 1.65 - 0.3)
+    d.box("metal5", s * (INNER - 0.3), high_y + HIGH / 2 + 0.3, s * (INNER + 0.7), low_y - LOW / 2 - 0.3)
     x = s * (INNER + 0.5)
-    d.path("metal4", [(s * 2.7, 16.5), (x, 16.5), (x, high_y - 4.155 - 0.3)], 0.2)
-    d.via(x, high_y - 4.155 - 0.3, 4, 5)
+    d.path("metal4", [(s * 2.7, 16.5), (x, 16.5), (x, high_y - HIGH / 2 - 0.1)], 0.2)
+    d.via(x, high_y - HIGH / 2 - 0.1, 4, 5)
 
     # fixed load to the substrate rail, kept away from the drain node
-    x = s * (INNER + 3.30 + 1.62 + 3.69 + 0.3)
+    x = s * (INNER + LOW + 1.62 + FIXED + 0.3)
+    route = s * (INNER + max(HIGH, LOW + 1.62 + FIXED) + RIM + 0.6)
     d.via(s * 5.6, 6.0, 3, 4)
-    d.path("metal4", [(s * 5.6, 6.0), (s * 28.6, 6.0), (s * 28.6, low_y), (x, low_y)], 0.3)
+    d.path("metal4", [(s * 5.6, 6.0), (route, 6.0), (route, low_y), (x, low_y)], 0.3)
     d.via(x, low_y, 4, 5)
 
 
