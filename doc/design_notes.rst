@@ -104,6 +104,31 @@ about 125 minutes. The converter is 92% of it. The search bench with its 6 sampl
 3 corners would add about 480 CPU-minutes (about 1,660 s a sample at
 typical), so it runs outside CI (``make search``).
 
+The run of the revision that took the drawn comparator into every slice
+(``signoff run signoff/adc6.toml`` in the work tree that became commit 9763d51,
+2026-12-21, 8 cores,
+under ``/usr/bin/time``) used 31,678 s of CPU, or 528 CPU-minutes, in 77
+minutes of wall time. That is over the 480-minute bound, so CI on two cores
+would not finish in 120 minutes. The converter is 82% of it: each core cycle
+costs about 1.5 times as much with the extracted comparator. The capture
+bench at typical and slow stopped in that run and was run again alone.
+
+========== ======== ======= ======= ==========================================
+bench      typical  slow    fast    note
+========== ======== ======= ======= ==========================================
+converter  9510     8229    8079    typical: search 4609, levels 3409, sine
+                                    1491; slow: 4815, 3414; fast: 4681, 3398
+capture    1114     1229    1078    CPU it prints (cpu_s); typical and slow
+                                    from signoff sim of commit 9763d51
+power      505      --      --      CPU of the core run (cpu_s)
+trim       695      680     519     wall, upper bound
+settle     172      221     172     wall, upper bound
+clkgen     71       72      69      wall, upper bound
+standby    29       36      32      wall, upper bound
+logic      2        --      --      wall
+cmp        about 70 s in all        signoff/cmp.toml
+========== ======== ======= ======= ==========================================
+
 Failures
 --------
 
@@ -845,6 +870,16 @@ Converter with the drawn comparator: decisions after the coarse window
    temperature coefficient raises vcm only when hot: 0.68, 0.68 and 0.72 V,
    and a decision of 0.776, 0.426 and 0.265 ns (``signoff run
    signoff/cmp.toml``, 2026-12-21).
+   Result (``signoff run signoff/adc6.toml`` in the work tree that became
+   commit 9763d51, with the wider reference switches below): static_levels 1 LSB
+   at every corner and the sine within 1 LSB at typical, coarse codes
+   inside the trim range at every corner, coarse_capture 3.75 mV at fast
+   and 4.91 and 3.25 mV at typical and slow (``signoff sim`` of commit 9763d51), missing_codes 3, 6 and 7, near_thresholds 2 LSB at slow. The
+   trim bank at fast falls 0.012 mV from code 39 to 40 and has a 2.56 mV
+   step, because its lsb group grows against bit 3 with vcm.
+   Status: coarse_capture at every corner and the trim rows at fast are
+   open. In the three attempts above, more pair current bought capture
+   margin and cost the trim bank's carries.
 
 Coarse thresholds: bottom plates short of the references at the decision
    Seen: in the capture bench at slow, with vcm from 280 um of rsil and the
@@ -901,8 +936,9 @@ Capture bench
    have decided. CPU: 880 to 1120 s a corner.
 
 Capture bench: brackets wider than its tolerance
-   Seen: in the run of this revision the capture bench stopped at typical
+   Seen: in the signoff run of the work tree that became commit 9763d51 the
+   capture bench stopped at typical
    ("c1: capture bracket of 0.713 mV is wider than 0.600 mV") and at slow
    (0.697 mV), because the inputs read at the pins carry the kickback drop
    across the 100 ohm, which the 12 um tail made larger.
-   Fix: the tolerance is 0.3 mV over the 0.5 mV step.
+   Fix: the tolerance is 0.3 mV over the 0.5 mV step, in commit 9763d51.
