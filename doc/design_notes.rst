@@ -129,6 +129,26 @@ logic      2        --      --      wall
 cmp        about 70 s in all        signoff/cmp.toml
 ========== ======== ======= ======= ==========================================
 
+CI's run of commit 9763d51 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 2026-12-21, 8 cores) took 29,695 s of CPU, or 495 CPU-minutes, in 70
+minutes of wall time, also over the 480-minute bound. A 2-core machine
+(about 200 CPU-minutes in CI's 120 minutes) could not finish it. The converter
+and capture figures are the CPU seconds that they print, the deck benches
+the wall time from the run's command file to its log.
+
+========== ======== ======= ======= ==========================================
+bench      typical  slow    fast    note
+========== ======== ======= ======= ==========================================
+converter  8812     7598    7441    typical: search 4349, levels 3109, sine
+                                    1354; slow: 4607, 2991; fast: 4443, 2998
+capture    1056     1197    1022    CPU it prints (cpu_s)
+power      499      --      --      CPU of the core run (cpu_s)
+trim       756      726     531     wall, upper bound
+settle     150      211     130     wall, upper bound
+clkgen     77       93      95      wall, upper bound
+standby    28       35      32      wall, upper bound
+========== ======== ======= ======= ==========================================
+
 Failures
 --------
 
