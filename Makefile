@@ -24,6 +24,8 @@ signoff: pending layout
 PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/cmp.py build/layout/cmp.gds
+	$(SIGNOFF) extract layout/extract.toml cmp
+	$(PYTHON) layout/merge.py build/extracted/cmp.spice build/layout/cmp.spice
 
 pending:
 	@echo "== signoff/pending (open items)"
@@ -46,7 +48,7 @@ converter-full:
 CROSSINGS := slow_hot fast_cold slow_fast_passives fast_slow_passives
 crossed:
 	@for corner in $(CROSSINGS); do \
-		for bench in trim settle standby clkgen; do \
+		for bench in trim settle standby clkgen capture; do \
 			echo "== $$bench at $$corner"; \
 			$(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner | tail -4; \
 		done; \

@@ -16,8 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from converter import stepping  # noqa: E402
 from decks import PERIOD, READ_MARGIN, environment, fail, kit_cells, prepare, run_deck  # noqa: E402
-from measure.capture import capture_brackets, conversion_decisions, overdrive, worst_overdrive  # noqa: E402
-from measure.search import bracket  # noqa: E402
+from measure.capture import (capture_brackets, conversion_decisions, overdrive, own_bracket,  # noqa: E402
+                             worst_overdrive)
 from measure.waves import MeasureError, read_wrdata  # noqa: E402
 
 CHANNELS = range(1, 8)
@@ -33,6 +33,9 @@ PRESET = -140e-3
 # Read at the pins, the inputs carry up to about 0.2 mV of kickback drop across the 100 ohm
 # with the 12 um comparator tail, so a bracket of two fine levels can read wider than the step.
 RESOLUTION = STEPS[-1] + 0.3e-3
+# a level repeated as a filler can fire in one deck and not in another when it lies on the
+# threshold, so decisions that disagree within one finest step mark the threshold
+SPREAD = STEPS[-1]
 # a lower bound must still exceed any overdrive the specification could accept
 LEAST_BOUND = 20e-3
 
@@ -89,9 +92,7 @@ def interior(low, high, step):
 
 def finer(decisions, step):
     """Levels a step apart inside a channel's own and capture brackets so far."""
-    low, high = bracket([(vin, fired) for vin, fired, _ in decisions])
-    if low is None or high is None:
-        raise MeasureError("the own threshold lies outside the coarse grid")
+    low, high = own_bracket([(vin, fired) for vin, fired, _ in decisions], SPREAD)
     levels = interior(low, high, step)
     clear, captured = capture_brackets([(vin, k) for vin, _, k in decisions])
     if captured is not None and clear is not None and (clear, captured) != (low, high):
@@ -135,7 +136,7 @@ def main():
     results = []
     for i, decisions in zip(CHANNELS, trials):
         try:
-            results.append(overdrive(decisions, RESOLUTION))
+            results.append(overdrive(decisions, RESOLUTION, SPREAD))
             clear, captured = capture_brackets([(vin, k) for vin, _, k in decisions])
         except MeasureError as error:
             fail(f"c{i}: {error}")

@@ -30,8 +30,10 @@ xrun run idle end_pos vdd vss sg13g2_nor2_2 m=8
 
 * top plates
 * top: 160 fF of switch gates and wiring; topb: 130 fF
-xtop top clk armed_d flag end_late_n vdd vss sg13g2_a22oi_1 m=24
-xtopx top_x clk armed_d flag end_late_n vdd vss sg13g2_a22oi_1 m=16
+* kept small: top still falls 0.15 ns before trk at the slow corner, and the later
+* sampling instant lengthens the track window there
+xtop top clk armed_d flag end_late_n vdd vss sg13g2_a22oi_1 m=16
+xtopx top_x clk armed_d flag end_late_n vdd vss sg13g2_a22oi_1 m=12
 xtopb topb top_x vdd vss sg13g2_inv_16 m=3
 
 * track switches
@@ -76,15 +78,20 @@ xcs1 clkc cnv_n vdd vss sg13g2_inv_16 m=3
 * short-channel delay cells, which keep their delay from -40 to 125 C like the gates
 * around them; dlygate4sd3 stretched the deadlines by 0.12 ns at ss and 125 C, where
 * the comparator decides 0.2 ns sooner than cold
-* the window closes a buf_1 after coarse_dead, as kl rises: at the slow corner a fired
-* output up to 0.82 ns after clkc is latched, and its k settles within 0.05 ns of kl.
+* the last 70 ps are 1.4 kohm of rsil into the loads of coarse_dead. rsil rises with
+* temperature as the gates speed up, so this delay is about the same at every corner; a
+* gate of the same delay at typical adds 60% more at the slow corner, where the track
+* window is short
+* the window closes a buf_2 after coarse_dead, as kl rises: at the slow corner a fired
+* output up to 0.88 ns after clkc is latched, and its k settles within 0.05 ns of kl.
 * A k that changes later than that moves its cdac unit twice and leaves the residue
 * unsettled at clkf
 xcd0 coarse_d0 clkc vdd vss sg13g2_dlygate4sd1_1
 xcd1 coarse_d1 coarse_d0 vdd vss sg13g2_dlygate4sd1_1
 xcd2 coarse_d2 coarse_d1 vdd vss sg13g2_dlygate4sd1_1
-xcd3 coarse_dead coarse_d2 vdd vss sg13g2_buf_4
-xcd4 coarse_late coarse_dead vdd vss sg13g2_buf_1
+xcd3 coarse_d3 coarse_d2 vdd vss sg13g2_buf_4
+xcd5 coarse_d3 coarse_dead vss rsil w=0.5u l=100u
+xcd4 coarse_late coarse_dead vdd vss sg13g2_buf_2
 
 * coarse capture
 * the window closes on all_valid or coarse_late; both rise only while clkc is high and
@@ -99,7 +106,8 @@ xclr1 clear_n cnv clkc_late_n vdd vss sg13g2_nand2_2 m=2
 xall0 valid_a cv1 cv2 cv3 cv4 vdd vss sg13g2_nand4_1
 xall1 valid_b cv5 cv6 cv7 vdd vss sg13g2_nand3_1
 xall2 all_valid valid_a valid_b vdd vss sg13g2_nor2_2 m=2
-xcap0 window coarse_late all_valid clkc_n vdd vss sg13g2_nor3_1 m=4
+* window: 56 um of set gates in the seven latches
+xcap0 window coarse_late all_valid clkc_n vdd vss sg13g2_nor3_1 m=6
 xcap1 take_n coarse_dead all_valid run vdd vss sg13g2_o21ai_1 m=10
 
 * kl: 14 cdac gate inputs, wiring and the fine strobe delay
@@ -115,11 +123,11 @@ xkl3 kla take_n vdd vdd sg13_lv_pmos w=18u l=0.13u ng=8 as=0 ad=0 ps=0 pd=0
 * clkc and set while the window is open once co is high. co is the comparator's fired
 * output, low through reset and raised only by a fired decision, so it needs no valid
 * beside it
-* only the set is timed: 3 um nmos on co and window take kb down one gate after co, a
-* 0.3 um pmos on co keeps 3.3 um on the pin, and the 2 um pmos on window and clear_n
-* restore kb within the clear pulse. co to k takes 0.22 ns at the slow corner
-xs1a kb1 co1 s1a vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
-xs1b s1a window vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+* only the set is timed: 4 um nmos on co and 8 um on window take kb down one gate after
+* co, a 0.3 um pmos on co keeps 4.3 um on the pin, and the 2 um pmos on window and clear_n
+* restore kb within the clear pulse. co to k takes 0.21 ns at the slow corner
+xs1a kb1 co1 s1a vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs1b s1a window vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0
 xs1c kb1 k1 s1c vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs1d s1c clear_n vss vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs1e kb1 k1 s1e vdd sg13_lv_pmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
@@ -128,8 +136,8 @@ xs1g s1e co1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0 ad=0 ps=0 pd=0
 xs1h s1e window vdd vdd sg13_lv_pmos w=2u l=0.13u as=0 ad=0 ps=0 pd=0
 * k: cdac gate, encoder input and 10 fF of wire
 xk1 k1 kb1 vdd vss sg13g2_inv_4
-xs2a kb2 co2 s2a vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
-xs2b s2a window vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs2a kb2 co2 s2a vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs2b s2a window vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0
 xs2c kb2 k2 s2c vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs2d s2c clear_n vss vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs2e kb2 k2 s2e vdd sg13_lv_pmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
@@ -137,8 +145,8 @@ xs2f kb2 clear_n s2e vdd sg13_lv_pmos w=2u l=0.13u as=0 ad=0 ps=0 pd=0
 xs2g s2e co2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0 ad=0 ps=0 pd=0
 xs2h s2e window vdd vdd sg13_lv_pmos w=2u l=0.13u as=0 ad=0 ps=0 pd=0
 xk2 k2 kb2 vdd vss sg13g2_inv_4
-xs3a kb3 co3 s3a vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
-xs3b s3a window vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs3a kb3 co3 s3a vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs3b s3a window vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0
 xs3c kb3 k3 s3c vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs3d s3c clear_n vss vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs3e kb3 k3 s3e vdd sg13_lv_pmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
@@ -146,8 +154,8 @@ xs3f kb3 clear_n s3e vdd sg13_lv_pmos w=2u l=0.13u as=0 ad=0 ps=0 pd=0
 xs3g s3e co3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0 ad=0 ps=0 pd=0
 xs3h s3e window vdd vdd sg13_lv_pmos w=2u l=0.13u as=0 ad=0 ps=0 pd=0
 xk3 k3 kb3 vdd vss sg13g2_inv_4
-xs4a kb4 co4 s4a vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
-xs4b s4a window vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs4a kb4 co4 s4a vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs4b s4a window vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0
 xs4c kb4 k4 s4c vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs4d s4c clear_n vss vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs4e kb4 k4 s4e vdd sg13_lv_pmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
@@ -155,8 +163,8 @@ xs4f kb4 clear_n s4e vdd sg13_lv_pmos w=2u l=0.13u as=0 ad=0 ps=0 pd=0
 xs4g s4e co4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0 ad=0 ps=0 pd=0
 xs4h s4e window vdd vdd sg13_lv_pmos w=2u l=0.13u as=0 ad=0 ps=0 pd=0
 xk4 k4 kb4 vdd vss sg13g2_inv_4
-xs5a kb5 co5 s5a vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
-xs5b s5a window vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs5a kb5 co5 s5a vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs5b s5a window vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0
 xs5c kb5 k5 s5c vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs5d s5c clear_n vss vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs5e kb5 k5 s5e vdd sg13_lv_pmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
@@ -164,8 +172,8 @@ xs5f kb5 clear_n s5e vdd sg13_lv_pmos w=2u l=0.13u as=0 ad=0 ps=0 pd=0
 xs5g s5e co5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0 ad=0 ps=0 pd=0
 xs5h s5e window vdd vdd sg13_lv_pmos w=2u l=0.13u as=0 ad=0 ps=0 pd=0
 xk5 k5 kb5 vdd vss sg13g2_inv_4
-xs6a kb6 co6 s6a vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
-xs6b s6a window vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs6a kb6 co6 s6a vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs6b s6a window vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0
 xs6c kb6 k6 s6c vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs6d s6c clear_n vss vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs6e kb6 k6 s6e vdd sg13_lv_pmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
@@ -173,8 +181,8 @@ xs6f kb6 clear_n s6e vdd sg13_lv_pmos w=2u l=0.13u as=0 ad=0 ps=0 pd=0
 xs6g s6e co6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0 ad=0 ps=0 pd=0
 xs6h s6e window vdd vdd sg13_lv_pmos w=2u l=0.13u as=0 ad=0 ps=0 pd=0
 xk6 k6 kb6 vdd vss sg13g2_inv_4
-xs7a kb7 co7 s7a vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
-xs7b s7a window vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs7a kb7 co7 s7a vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0
+xs7b s7a window vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0
 xs7c kb7 k7 s7c vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs7d s7c clear_n vss vss sg13_lv_nmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0
 xs7e kb7 k7 s7e vdd sg13_lv_pmos w=1u l=0.13u as=0 ad=0 ps=0 pd=0

@@ -34,30 +34,33 @@ xresetlatp latp clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1
 * Bits 5 to 3 sit behind a large scaling capacitor and bits 2 to 0 behind a small one with a
 * fixed load, which makes an lsb unit worth 1/8 of an msb unit at the drain node. About 170 fF
 * keeps the msb steps even. The small pair sets the lsb weight, and the carry steps are most
-* sensitive to the side of the small scaling capacitor: 0.2 um moves them by about a plain
-* step at the fast corner. That capacitor has no room to grow between the bank rows, so the
-* lsb weight is trimmed with the fixed load instead.
+* sensitive to the side of the small scaling capacitor: 0.1 um moves them by about 1 mV at
+* the fast corner. Both capacitors of the small pair are kept small, because the low bank
+* loads the drain node through them. Their ratio sets the lsb weight.
+* The lsb group gains on bit 3 as the common mode rises, so the bit 3 carries are set to at
+* least half a plain step at the slow corner.
 * Units are 1.6 um rather than the smallest cmim, because the drawn bank nodes and bottom
 * plates carry several femtofarads of wiring each that would otherwise halve the trim gain.
 * An open unit still adds Cu*Cw/(Cu+Cw) through the wiring Cw on its bottom plate, and a
-* lone unit has the most of it per unit, so the bit 3 unit is drawn at 1.68 um to stay half
-* of bit 4. At the common size it came out about 6% light and left the carries from 7, 23,
-* 39 and 55 near zero.
+* lone unit has the most of it per unit, so the bit 3 and bit 0 units are drawn at 1.68 and
+* 1.64 um to stay half of bits 4 and 1.
+* Bit 5 units are 1.59 um, which holds the step from 31 to 32 under 2.5 mV at the fast
+* corner once the lsb group is light enough.
 * The bank nodes reset to the drain node, not to vdd, so each scaling capacitor starts every
 * decision empty however short the reset. Reset to vdd, the large scaling capacitor recharges
 * through the drain reset for nanoseconds and the threshold follows.
 * Every bank node is on the top plates of its capacitors, so one topmetal1 plate carries it,
 * and the drain and switched nodes are on metal5 bottom plates.
 xscalehighp bankhighp dp cap_cmim w=10.5u l=10.5u
-xscalelowp banklowp dp cap_cmim w=4.16u l=4.16u
-xfixedlowp banklowp vss cap_cmim w=4.42u l=4.42u
+xscalelowp banklowp dp cap_cmim w=3.885u l=3.885u
+xfixedlowp banklowp vss cap_cmim w=4.05u l=4.05u
 xresethighp bankhighp clk dp vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xresetlowp banklowp clk dp vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * switches and bottom-plate resets 0.15 um with m equal to the bit weight and drains shared
-xunitp5_0 bankhighp bottomp5 cap_cmim w=1.6u l=1.6u
-xunitp5_1 bankhighp bottomp5 cap_cmim w=1.6u l=1.6u
-xunitp5_2 bankhighp bottomp5 cap_cmim w=1.6u l=1.6u
-xunitp5_3 bankhighp bottomp5 cap_cmim w=1.6u l=1.6u
+xunitp5_0 bankhighp bottomp5 cap_cmim w=1.59u l=1.59u
+xunitp5_1 bankhighp bottomp5 cap_cmim w=1.59u l=1.59u
+xunitp5_2 bankhighp bottomp5 cap_cmim w=1.59u l=1.59u
+xunitp5_3 bankhighp bottomp5 cap_cmim w=1.59u l=1.59u
 xswitchp5 bottomp5 trimb5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xresetbottomp5 bottomp5 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xunitp4_0 bankhighp bottomp4 cap_cmim w=1.6u l=1.6u
@@ -77,7 +80,7 @@ xunitp1_0 banklowp bottomp1 cap_cmim w=1.6u l=1.6u
 xunitp1_1 banklowp bottomp1 cap_cmim w=1.6u l=1.6u
 xswitchp1 bottomp1 trimb1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
 xresetbottomp1 bottomp1 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
-xunitp0_0 banklowp bottomp0 cap_cmim w=1.6u l=1.6u
+xunitp0_0 banklowp bottomp0 cap_cmim w=1.64u l=1.64u
 xswitchp0 bottomp0 trimb0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomp0 bottomp0 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 * half-step unit, taken off while cal is high
@@ -87,14 +90,14 @@ xresetbottomhalfp bottomhalfp clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p
 
 * n bank, takes the code
 xscalehighn bankhighn dn cap_cmim w=10.5u l=10.5u
-xscalelown banklown dn cap_cmim w=4.16u l=4.16u
-xfixedlown banklown vss cap_cmim w=4.42u l=4.42u
+xscalelown banklown dn cap_cmim w=3.885u l=3.885u
+xfixedlown banklown vss cap_cmim w=4.05u l=4.05u
 xresethighn bankhighn clk dn vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xresetlown banklown clk dn vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xunitn5_0 bankhighn bottomn5 cap_cmim w=1.6u l=1.6u
-xunitn5_1 bankhighn bottomn5 cap_cmim w=1.6u l=1.6u
-xunitn5_2 bankhighn bottomn5 cap_cmim w=1.6u l=1.6u
-xunitn5_3 bankhighn bottomn5 cap_cmim w=1.6u l=1.6u
+xunitn5_0 bankhighn bottomn5 cap_cmim w=1.59u l=1.59u
+xunitn5_1 bankhighn bottomn5 cap_cmim w=1.59u l=1.59u
+xunitn5_2 bankhighn bottomn5 cap_cmim w=1.59u l=1.59u
+xunitn5_3 bankhighn bottomn5 cap_cmim w=1.59u l=1.59u
 xswitchn5 bottomn5 trim5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xresetbottomn5 bottomn5 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=4
 xunitn4_0 bankhighn bottomn4 cap_cmim w=1.6u l=1.6u
@@ -114,7 +117,7 @@ xunitn1_0 banklown bottomn1 cap_cmim w=1.6u l=1.6u
 xunitn1_1 banklown bottomn1 cap_cmim w=1.6u l=1.6u
 xswitchn1 bottomn1 trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
 xresetbottomn1 bottomn1 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u m=2
-xunitn0_0 banklown bottomn0 cap_cmim w=1.6u l=1.6u
+xunitn0_0 banklown bottomn0 cap_cmim w=1.64u l=1.64u
 xswitchn0 bottomn0 trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 xresetbottomn0 bottomn0 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.53u
 * the matching half unit always stays in

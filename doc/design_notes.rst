@@ -92,8 +92,8 @@ settle     139      199     136     wall, upper bound
 clkgen     74       71      64      wall, upper bound
 standby    31       38      31      wall, upper bound
 logic      1        --      --      wall
-cmp        about 60 s in all        signoff/cmp.toml: DRC, extraction,
-                                    decision_time and its fault
+cmp        --       --      --      about 60 s in all, signoff/cmp.toml: DRC,
+                                    extraction, decision_time and its fault
 ========== ======== ======= ======= ==========================================
 
 The whole run used 14,805 s of CPU, or 247 CPU-minutes (user plus system
@@ -126,7 +126,7 @@ settle     172      221     172     wall, upper bound
 clkgen     71       72      69      wall, upper bound
 standby    29       36      32      wall, upper bound
 logic      2        --      --      wall
-cmp        about 70 s in all        signoff/cmp.toml
+cmp        --       --      --      about 70 s in all, signoff/cmp.toml
 ========== ======== ======= ======= ==========================================
 
 CI's run of commit 9763d51 (``bash .ci/run`` in a fresh clone with an empty
@@ -147,6 +147,29 @@ trim       756      726     531     wall, upper bound
 settle     150      211     130     wall, upper bound
 clkgen     77       93      95      wall, upper bound
 standby    28       35      32      wall, upper bound
+========== ======== ======= ======= ==========================================
+
+With the comparator's extracted fingers folded into one instance each
+(layout/merge.py, entry below), the run of the work tree that became the
+next revision (``signoff run signoff/adc6.toml`` under ``/usr/bin/time``,
+2026-12-21, 8 cores, with one single-thread capture bench of the crossed
+corners beside it) used 12,818 s of CPU, or 214 CPU-minutes, in 31 minutes
+of wall time. That is under the 480-minute bound and 14 minutes over the 200
+that two cores finish in CI's 120 minutes. The converter and capture figures
+are the CPU seconds that they print, the deck benches the wall time from the
+run's command file to its log.
+
+========== ======== ======= ======= ==========================================
+bench      typical  slow    fast    note
+========== ======== ======= ======= ==========================================
+converter  3769     3317    3264    typical: search 2121, levels 1152, sine
+                                    497; slow: 2202, 1116; fast: 2132, 1132
+capture    481      538     478     CPU it prints (cpu_s)
+power      236      --      --      CPU of the core run (cpu_s)
+trim       222      187     174     wall, upper bound
+settle     61       85      63      wall, upper bound
+clkgen     40       43      47      wall, upper bound
+standby    14       14      15      wall, upper bound
 ========== ======== ======= ======= ==========================================
 
 Failures
@@ -962,3 +985,145 @@ Capture bench: brackets wider than its tolerance
    (0.697 mV), because the inputs read at the pins carry the kickback drop
    across the 100 ohm, which the 12 um tail made larger.
    Fix: the tolerance is 0.3 mV over the 0.5 mV step, in commit 9763d51.
+
+CI over its CPU bound with the extracted comparator
+   Seen: CI's run of commit 9763d51 took 495 CPU-minutes, over the bound of
+   480. Magic writes every finger of a drawn transistor as a device of its
+   own, so the extracted comparator had 99 transistors where its schematic
+   has 50 instances (the 12 um tail alone is six), and each costs a PSP
+   evaluation at every Newton iteration in fourteen slices.
+   Fix: layout/merge.py folds fingers with the same terminals, model, width
+   and length into one instance with m, at the fingers' average diffusion
+   area and perimeter, and drops the drawn dummies (MIM units and
+   transistors with every terminal on one net). ``make layout`` writes the
+   folded netlist from ``signoff extract`` (which writes nothing for a
+   layout that does not match its schematic), and both configurations sign
+   off on it through the cell's extracted key: 94 devices and 24 ports
+   match, with the same 208.6 fF of wiring. The planted comparator fault is
+   therefore refused by ``make layout`` itself. A deck of one 6-finger
+   device against one instance with m = 6 gave the same drain current and
+   admittance to ten digits. The power bench at typical took 251 s of CPU
+   against 499 s, with the same 3.3346 mW, and the converter at typical
+   4,686 s against 8,812 s in CI, with the same figures (sine 1 LSB,
+   static 1 LSB, 3 missing codes) and codes within one step (c6 and c7 at
+   33 and 41 against 32 and 40). ``signoff sim``, 2026-12-21.
+   Seen on the way: decision_time at slow read 0.749 ns on the folded
+   netlist and 0.776 ns on Magic's, but also 0.751 ns on Magic's netlist
+   with its device lines in reverse order. The decision bench bisects the
+   threshold before it applies 1 mV either side, and the order of the
+   matrix alone moved that threshold by 0.27 mV at slow (1.865 against
+   1.592 mV), so the figure carries about 30 ps of numerical spread there.
+
+Coarse capture: a faster k latch and a deadline that stays flat over corners
+   Seen: coarse_capture 4.91, 3.25 and 3.75 mV at typical, slow and fast
+   against 2 mV. In the capture bench's waves a decision was still
+   captured if its fired output crossed mid-supply by about 565, 887 and
+   431 ps after clkc, while 1.75 mV of overdrive fired at about 618, 943
+   and 454 ps at the worst channels. From co at mid-supply to the closing
+   window the latch needed about 75, 135 and 40 ps.
+   Tried (clkgen bench deck with variant netlists, co to k at slow against
+   250 ps): set devices of 3 um on co and 6 um on window with a smaller k
+   inverter (243 ps), 2 and 6 um (253 ps), 6 and 12 um (236 ps), 4 and
+   12 um (233 ps), 4 and 8 um with inv_2 for k (256 ps). 4 and 8 um alone
+   gave 231 ps but closed the window 10 to 21 ps later against kl, and a
+   nor3 m=6 window gate behind a buf_1 closed it 46 to 76 ps after kl. In
+   the deadline, rsil of 43 um into a 3.6 um cap_cmim added 54, 76 and
+   44 ps to kl and cut track_window at slow to 1.586 ns; rsil of 86 um
+   alone left track_window at 1.602 ns. Smaller top-plate drivers gained
+   track window at slow but opened the top plates only 10 ps before the
+   track switches.
+   Fix: set devices of 4 um on co and 8 um on window (co to k 0.21 ns at
+   slow), the window gate at m = 6 behind a buf_2, and 1 kohm of rsil
+   (0.5 by 72 um) between the deadline's buf_4 and coarse_dead. rsil's
+   resistance rises with temperature as the gates speed up, so it adds 45
+   to 50 ps at every corner, where a gate of the same delay at typical
+   would add about 1.6 times as much at slow. With the bank before the
+   entry below: coarse_capture 1.36, 1.77 and 0.75 mV, track_window 2.822,
+   1.612 and 3.361 ns, done_to_track 0.472, 0.705 and 0.348 ns (typical,
+   slow, fast; ``signoff sim`` of the clkgen and capture benches in a copy
+   of the work tree, Magic's unfolded extraction, 2026-12-21).
+
+cmp bank: carries that fell at fast
+   Seen: at fast the extracted bank fell 0.012 mV from code 39 to 40 and
+   stepped 2.56 mV from 35 to 36. Edits of the extracted netlist at fast
+   showed that the carries moved together with the lsb weight, and that
+   the coupling of bit 2's bottom plates to bit 5's in the next row (0.25
+   fF) and of bit 1's to bit 4's (0.11 fF) made one bit's weight depend on
+   whether the other was open: moving those couplings to vdd cut the step
+   from 35 to 36 from 2.39 to 2.11 mV.
+   Tried (trim bench or a 27-code copy of it): fixed load 4.6 um alone
+   (step from 31 to 32 2.76 mV at fast); 4.6 um with bit 5 at 1.595 or
+   1.59 um (steps of 2.455 and 2.39 mV, decision about 5 ps slower); small
+   scaling capacitor 4.08 um (2.45 mV step); 3.9 um with the fixed load at
+   4.05 um (lsb group too heavy, smallest carry 0.38 mV); 4.06 um with bit
+   0 at 1.64 um (met, 0.7707 ns at slow); 3.85 um (met, but a 2.385 mV step
+   at fast); full-width Metal5 strips (lsb group too light, 2.457 mV).
+   A fixed 0.19 um topmetal1 join left a TM1.b notch at every capacitor
+   size but 4.16 um.
+   Fix: small scaling capacitor 3.885 um and fixed load 4.05 um, bit 0
+   unit 1.64 um, bit 5 units 1.59 um, Metal5 strips on vdd between facing
+   rows of plates that stop short of each row's drain feed, and the join
+   drawn flush with the kit's own plate inset. Trim range 48.33, 39.97 and
+   62.25 mV, largest step 1.95, 1.44 and 2.25 mV, smallest carry 0.86,
+   0.70 and 0.97 mV (typical, slow, fast), decision 0.421, 0.761 and
+   0.260 ns on Magic's unfolded extraction; 3042.6 um2 and 212.9 fF of
+   wiring (``signoff sim`` of the trim bench and ``signoff run
+   signoff/cmp.toml`` in a copy of the work tree, 2026-12-21).
+
+Coarse capture at slow: one step over after the bank redraw
+   Seen: with the clkgen and bank entries above and the folded extraction,
+   coarse_capture was 1.33, 2.20 and 0.75 mV at typical, slow and fast
+   (coarse 4 at slow, one 0.5 mV grid step above the rest), with
+   track_window 1.612 ns at slow (``signoff run signoff/adc6.toml`` in a
+   copy of the work tree, 2026-12-21).
+   Fix: the top-plate gates at m = 16 and 12 instead of 24 and 16, so top
+   falls 25 ps later after clk (still 0.15 ns before trk at slow), and the
+   rsil of the coarse deadline at 100 um. The coarse deadline grew by 23 to
+   25 ps at every corner and track_window at slow went to 1.615 ns;
+   coarse_capture became 1.29, 1.50 and 0.77 mV (run below).
+
+Capture bench: a level that fired in one deck and not in another
+   Seen: with the change above the capture bench stopped at typical ("c1:
+   decisions out of order: fired at -0.289645 V, quiet at -0.289645 V"),
+   and at ff, 1.32 V and -40 C before it (c5, 1 uV apart). A level repeated
+   as a filler lay on the comparator's own threshold, where the decision
+   rests on the simulator's time steps; the decision bench showed the same
+   spread (0.27 mV at slow for the order of the device lines).
+   Fix: decisions that disagree within one finest step (0.5 mV) mark the
+   band that holds the own threshold, whose middle is taken
+   (measure.capture.own_bracket); wider disorder still stops the bench.
+
+Converter with the drawn comparator, the folded extraction and the new clkgen
+   Result: static_levels 1, 1 and 0 LSB (typical, slow, fast), the sine
+   within 1 LSB at typical, near_thresholds 1, 3 and 1 LSB, missing codes
+   4, 7 and 0, residue gain 0.740, 0.740 and 0.724, every trim code inside
+   its range (``signoff run signoff/adc6.toml`` in the work tree of this
+   revision, 2026-12-21). At typical codes 33, 41, 49 and 57 read one low
+   (fine 1 late in segments 4 to 7). At slow every level below mid-scale
+   reads one code high and every level above it one low, and 299.96 mV,
+   the first sample after the input steps from 0 V, gives code 52 for 55.
+   The fine comparators are trimmed in segment 4, where the cdac moves
+   least, and at slow its residue is still settling at clkf in the other
+   segments. Not mended.
+
+Crossed corners with the drawn comparator
+   Each block's shortest bench at the four crossings, with the circuits of
+   this revision (``signoff sim benches/crossed.toml``, 2026-12-21; settle
+   and standby unchanged from the table above, 0.345, 0.0123, 0.118 and
+   0.0925 mV and 0.032, 0.024, 0.0008 and 0.338 uA):
+
+   ================================ ========== ========= ======= ======= ========
+   crossing                         trim_range trim_step track   done to coarse
+                                    (mV)       (mV)      window  track   capture
+                                                         (ns)    (ns)    (mV)
+   ================================ ========== ========= ======= ======= ========
+   ss, 1.08 V, 125 C, wcs passives  51.27      1.89      1.609   0.703   1.00
+   ff, 1.32 V, -40 C, bcs passives  47.96      1.73      3.501   0.320   1.00
+   ss, 1.08 V, -40 C, bcs passives  37.82      1.39      1.664   0.703   1.22
+   ff, 1.32 V, 125 C, wcs passives  64.90      2.32      3.299   0.350   1.77
+   ================================ ========== ========= ======= ======= ========
+
+   Every figure meets its row. The capture bench first stopped at ff,
+   1.32 V and -40 C on a level that lay on the own threshold (entry
+   above). The trim figures come from the bank of this revision before
+   the top-plate and rsil change, which the trim bench does not see.

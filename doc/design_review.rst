@@ -332,6 +332,7 @@ bench's core deck. Its findings are numbered on from the plan's review.
      - Extracted, the drawn comparator decided after the coarse window, so
        near-threshold coarse bits were lost.
      - high
-     - vcm raised when hot, bank redrawn, wider reference switches.
+     - vcm raised when hot, bank redrawn, wider reference switches, a
+       faster k latch and 1.4 kohm of rsil in the coarse deadline.
      - coarse_capture (capture bench) and static_levels, extracted, at
        every corner.

@@ -25,11 +25,14 @@ PORTS = ["inp", "inn", "clk", "cal", "outp", "outn", "valid", "fired", "dp", "dn
 PITCH_X = 3.2
 PITCH_Y = 7.0
 UNIT = 1.6
-# the lone bit 3 unit carries more bottom-plate wiring per unit than the pairs and quads
+# the lone bit 3 and bit 0 units carry more bottom-plate wiring per unit than the pairs and quads
 UNIT_BIT3 = 1.68
+UNIT_BIT0 = 1.64
+# bit 5 slightly light, for the step from code 31 to 32 at the fast corner
+UNIT_BIT5 = 1.59
 HIGH = 10.5
-LOW = 4.16
-FIXED = 4.42
+LOW = 3.885
+FIXED = 4.05
 # bottom plate of a cmim beyond its top plate
 RIM = 0.6
 ARRAY_Y = 22.0
@@ -138,6 +141,10 @@ class Drawing:
         cell = self.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"})
         self.top.insert(db.CellInstArray(cell.cell_index(),
                                          db.Trans(snap(x - size / 2), snap(y - size / 2))))
+
+    def plate_inset(self, size):
+        cell = self.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"})
+        return cell.bbox_per_layer(self.index["topmetal1"]).left / 1000
 
     def tap(self, kind, x, y):
         cell = self.pcell(kind, {"w": "1u", "l": "1u"})
@@ -498,7 +505,8 @@ def array(d):
             (4, "p", low_p, ["trimb2", "trimb1", "trimb0", "cal"]))
     feeds = {}
     for row, side, units, names in rows:
-        feeds[row] = bank_row(d, row, units, names, side, {2: UNIT_BIT3} if units is high else None)
+        sizes = {0: UNIT_BIT5, 2: UNIT_BIT3} if units is high else {2: UNIT_BIT0}
+        feeds[row] = bank_row(d, row, units, names, side, sizes)
 
     # drain node to each bank reset, from the nearest plate of the scaling capacitors
     d.path("metal4", [(-14.8, feeds[1]), (-(INNER + 0.5), feeds[1])], 0.3)
@@ -513,6 +521,14 @@ def array(d):
     for end in (-1, 1):
         d.wire("metal3", end * 17.0, ARRAY_Y - 0.1, end * 17.0, ARRAY_Y + 3 * PITCH_Y + 3.8, 0.3)
         d.wire("metal3", end * 16.4, ARRAY_Y - 1.3, end * 16.4, ARRAY_Y + 3 * PITCH_Y + 2.5, 0.3)
+
+    # Metal5 strips on the supply between facing rows of plates. Without them a bottom plate
+    # couples to the plates of another bit in the next row, and each bit's weight then
+    # depends on whether the other is open. Each strip stops short of its row's drain feed.
+    for row, outer in ((2, 1), (3, 1), (4, -1)):
+        y = ARRAY_Y + (row - 1) * PITCH_Y + 2.0
+        d.box("metal5", -outer * 17.0, y - 0.3, outer * 14.2, y + 0.3)
+        d.via(-outer * 17.0, y, 3, 5)
 
 
 def side_capacitors(d, side):
@@ -534,7 +550,9 @@ def side_capacitors(d, side):
     d.mim(fixed_x, low_y, FIXED)
     d.box("topmetal1", scale_x, low_y - 0.82, fixed_x, low_y + 0.82)
     row_y = ARRAY_Y + 5.675 + (3 if side == "p" else 2) * PITCH_Y
-    d.box("topmetal1", s * (INNER + 2.4), low_y, s * (INNER + 0.19), row_y + 0.82 * s * -1)
+    # The join is drawn flush with the capacitor's own topmetal1, whose inset the kit sets by
+    # the capacitor's size. A step of a few tens of nanometres there is a TM1.b notch.
+    d.box("topmetal1", s * (INNER + 2.4), low_y, s * (INNER + d.plate_inset(LOW)), row_y + 0.82 * s * -1)
 
     # drain node: plates joined, fed from the core below
     d.box("metal5", s * (INNER - 0.3), high_y + HIGH / 2 + 0.3, s * (INNER + 0.7), low_y - LOW / 2 - 0.3)

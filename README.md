@@ -26,68 +26,68 @@ Calibration", sections 3 and 4.
 ## Results
 
 Every slice simulates the extraction of the drawn comparator. The figures
-come from `signoff run signoff/adc6.toml` in the work tree that became
-commit 9763d51, before its capture bench's input tolerance was widened
-(2026-12-21, 8 cores, 77 minutes of wall time). coarse_capture at typical
-and slow comes from `signoff sim signoff/adc6.toml capture` of commit
-9763d51 itself, and decision_time from `signoff run signoff/cmp.toml`.
-`signoff/pending` lists what is not met or not built.
+come from `signoff run signoff/adc6.toml` in the work tree that became this
+revision (2026-12-21, 8 cores, 31 minutes of wall time), and decision_time
+from `signoff run signoff/cmp.toml` of the same tree. `signoff/pending`
+lists what is not met or not built.
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
 | conversion_typical (sine, worst code error) | 1 LSB at most | 1 | | | met |
-| static_levels (64 code centres) | 1 LSB at most | 1 | 1 | 1 | met |
-| missing_codes | 0 | 3 | 6 | 7 | missed (pending) |
-| near_thresholds (project row, DC inputs near 0 V and +300 mV) | 1 LSB at most | 1 | 2 | 1 | missed at slow (pending) |
-| coarse_capture (project row, overdrive a coarse decision needs) | 2 mV at most | 4.91 | 3.25 | 3.75 | missed (pending) |
-| trim_range, extracted | 35 mV at least | 48.3 | 39.9 | no value | missed at fast, where the bank falls 0.012 mV from code 39 to 40 (pending) |
-| trim_step, extracted | 2.5 mV at most | 2.07 | 1.61 | no value | missed at fast, largest step 2.56 mV (pending) |
+| static_levels (64 code centres) | 1 LSB at most | 1 | 1 | 0 | met |
+| missing_codes | 0 | 4 | 7 | 0 | missed at typical and slow (pending) |
+| near_thresholds (project row, DC inputs near 0 V and +300 mV) | 1 LSB at most | 1 | 3 | 1 | missed at slow (pending) |
+| coarse_capture (project row, overdrive a coarse decision needs) | 2 mV at most | 1.29 | 1.50 | 0.77 | met |
+| trim_range, extracted | 35 mV at least | 48.2 | 40.0 | 62.3 | met |
+| trim_step, extracted | 2.5 mV at most | 1.92 | 1.44 | 2.25 | met |
 | settle_error | 0.5 mV at most | 0.052 | 0.319 | 0.087 | met |
 | ladder_standby | 1 uA at most | 0.0085 | 0.0008 | 0.338 | met |
-| power | 4.5 mW at most | 3.33 | | | met |
+| power | 4.5 mW at most | 3.29 | | | met |
 | calibration_cycles (logic bench) | 200 at most | 188 | | | met |
-| track_window (project row) | 1.6 ns at least | 2.87 | 1.66 | 3.41 | met |
-| done_to_track (project row) | 0.8 ns at most | 0.47 | 0.70 | 0.35 | met |
-| decision_time (signoff/cmp.toml, extracted) | 0.8 ns at most | 0.426 | 0.776 | 0.265 | met |
+| track_window (project row) | 1.6 ns at least | 2.78 | 1.615 | 3.33 | met |
+| done_to_track (project row) | 0.8 ns at most | 0.47 | 0.71 | 0.35 | met |
+| decision_time (signoff/cmp.toml, extracted) | 0.8 ns at most | 0.419 | 0.739 | 0.261 | met |
 | threshold_error | 3.8 mV at most | 6.33 | see below | 6.06 | missed in the search bench with the schematic comparator of commit 4cd633c, outside CI, not run again (pending) |
 | sndr, model_agreement, logic_bench, reset_test, flow rows | | | | | not built (pending) |
 
 The drawn comparator (layout/cmp.py, doc/cmp_layout.png) passes DRC, LVS
-and extraction in `signoff run signoff/cmp.toml` (3041 um2, 208.6 fF of
-wiring), and every bench of adc6 simulates its extracted netlist. With the
-comparator clocked at 1 mV of input it decides in 0.776, 0.426 and 0.265 ns
-(slow, typical, fast), on a common mode of 0.68, 0.68 and 0.72 V from the vcm
-block, which raises vcm when hot because the comparator is slowest against
-the capture window there. The trim bank's carries depend on that common
-mode: at fast the extracted bank falls 0.012 mV from code 39 to 40 and its
-largest step is 2.56 mV, so the trim rows miss there. A coarse decision
-still needs 3.3 to 4.9 mV of overdrive to beat the capture window against
-the 2 mV of the coarse_capture row. That margin is trimmed out by the search
-like any offset, and static_levels is met with it.
+and extraction in `signoff run signoff/cmp.toml` (3042.6 um2, 212.9 fF of
+wiring). Magic writes each finger of a transistor as a device of its own;
+`make layout` folds them back into one instance with m (layout/merge.py),
+and every bench of adc6 simulates that netlist, which halves the cost of a
+core cycle. With 1 mV of input the comparator decides in 0.739, 0.419 and
+0.261 ns (slow, typical, fast), on a common mode of 0.68, 0.68 and 0.72 V
+from the vcm block. Its trim bank keeps every carry positive at every
+corner, the smallest being 0.69 mV at slow. A coarse decision needs at most
+1.5 mV of overdrive to be captured, because the coarse deadline ends in
+1.4 kohm of rsil whose delay changes little over the corners, and the
+decision latch sets k within 0.21 ns of a fired output at slow.
 
 The converter's codes come from the core's own search on adc6_core, the
 coarse comparators in one deck and the fine ones in another at the same
-time (192 cycles). With the drawn comparator the codes were 14 24 27 28 28
-32 40 (coarse) and 28 29 30 32 33 34 35 (fine) at typical, 38 51 44 29 14 8
-18 and 24 26 28 30 33 35 37 at slow, and 9 20 27 29 31 37 49 and 33 32 32
-31 31 30 30 at fast, all inside the trim range. The residue gain was 0.739,
-0.690 and 0.723. The search bench (`make search`, outside CI) has not been
-run with the drawn comparator. With the schematic comparator of commit
-4cd633c it put the coarse thresholds of its first mismatch sample within
-3.1 mV of their targets at every corner, but fine 1 to 3 sat 3 to 6 mV high,
-and at slow its fine deck fired no fine comparator. The design notes record
-the causes of the missing codes found so far, which are not yet mended: in
-calibration the fine comparators above the one searched are parked, and at
-slow the cdac residue is still settling at clkf.
+time (192 cycles). The codes were 17 26 29 30 32 35 44 (coarse) and 29 29
+30 32 33 34 34 (fine) at typical, 40 52 46 30 14 8 20 and 24 26 28 30 33 35
+37 at slow, and 10 22 28 31 33 40 52 and 33 32 32 31 31 30 29 at fast, all
+inside the trim range. The residue gain was 0.740, 0.740 and 0.724. At fast
+every code centre gives its own code. At typical codes 33, 41, 49 and 57
+read one low, because fine 1 fires late in segments 4 to 7. At slow the
+levels below mid-scale read one code high and those above it one low,
+because the cdac residue is still settling at clkf while the fine
+comparators are trimmed in segment 4. Neither cause is mended yet. The
+search bench (`make search`, outside CI) has not been run with the drawn
+comparator. With the schematic comparator of commit 4cd633c it put the
+coarse thresholds of its first mismatch sample within 3.1 mV of their
+targets at every corner, but fine 1 to 3 sat 3 to 6 mV high, and at slow
+its fine deck fired no fine comparator.
 
-With the circuits of commit 4cd633c (schematic comparator, vcm from rsil
-alone), each block's shortest bench met its rows at the four crossings of
-the specification's ranges that the locked corners leave out (`make
-crossed`, doc/design_notes.rst). The crossings have not been run again with
-the drawn comparator. The run took 31,678 s of CPU (528 CPU-minutes, user plus system time of
-`signoff run` and its children) in 77 minutes of wall time on 8 cores, over
-the 480-minute bound that CI must stay within. The converter is 82% of it
-(doc/design_notes.rst, CPU of each bench).
+At the four crossings of the specification's ranges that the locked
+corners leave out, the trim, settle, standby, clkgen and capture benches
+meet their rows with the circuits of this revision (`make crossed`,
+doc/design_notes.rst). The run took 12,818 s of CPU (214 CPU-minutes, user
+plus system time of `signoff run` and its children), under the 480-minute
+bound and just over the 200 CPU-minutes that two cores finish in CI's 120
+minutes. The converter is 75% of it (doc/design_notes.rst, CPU of each
+bench).
 
 ## Use
 
@@ -96,7 +96,8 @@ typical corner, and prints its trim codes, sine samples and static code
 table. `make test` runs the Python and logic tests, then `signoff run` on
 every configuration in `signoff/`. `bash .ci/run` installs what the tests
 need and calls `make test`. `make layout` draws the comparator into
-build/layout/cmp.gds, which every sign-off reads.
+build/layout/cmp.gds and writes its folded extraction to
+build/layout/cmp.spice, which every sign-off reads.
 
 vrefp and vrefn must each come from a source no weaker than 5 ohm in series
 with 1 nH, as the benches drive them. Through 10 ohm the settle row fails
@@ -125,6 +126,6 @@ which lists every figure not met and every part not built yet.
 | benches/ | ngspice decks and command benches, with d_cosim wrappers in benches/cosim/, and the configurations of the make targets outside CI |
 | measure/ | code extraction, static and sine errors, bisection, power |
 | tests/ | pytest tests of the measurement code and the logic, the logic's Icarus benches, planted faults |
-| layout/ | KLayout script that draws cmp, and the script of its plot |
+| layout/ | KLayout script that draws cmp, the script that folds its extracted fingers, and the script of its plot |
 | signoff/ | adc6.toml, cmp.toml (the drawn comparator), the locked limits and the pending list |
 | doc/ | design review table, design notes, layout plot |
