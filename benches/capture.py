@@ -16,8 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from converter import stepping  # noqa: E402
 from decks import PERIOD, READ_MARGIN, environment, fail, kit_cells, prepare, run_deck  # noqa: E402
-from measure.capture import (capture_brackets, conversion_decisions, overdrive, own_bracket,  # noqa: E402
-                             worst_overdrive)
+from measure.capture import capture_brackets, conversion_decisions, overdrive, worst_overdrive  # noqa: E402
+from measure.search import bracket  # noqa: E402
 from measure.waves import MeasureError, read_wrdata  # noqa: E402
 
 CHANNELS = range(1, 8)
@@ -92,7 +92,9 @@ def interior(low, high, step):
 
 def finer(decisions, step):
     """Levels a step apart inside a channel's own and capture brackets so far."""
-    low, high = own_bracket([(vin, fired) for vin, fired, _ in decisions], SPREAD)
+    low, high = bracket([(vin, fired) for vin, fired, _ in decisions], SPREAD)
+    if low is None or high is None:
+        raise MeasureError("the own threshold lies outside the coarse grid")
     levels = interior(low, high, step)
     clear, captured = capture_brackets([(vin, k) for vin, _, k in decisions])
     if captured is not None and clear is not None and (clear, captured) != (low, high):

@@ -172,6 +172,30 @@ clkgen     40       43      47      wall, upper bound
 standby    14       14      15      wall, upper bound
 ========== ======== ======= ======= ==========================================
 
+CI's run of commit 39f0c23 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 2026-12-21, 8 cores) took 19,576 s of CPU, or 326 CPU-minutes, in 44
+minutes of wall time, with the same figures as the work-tree run. That is
+under the 480-minute bound and over the 200 that two cores finish in CI's
+120 minutes. The host was loaded by other work during the run (each ngspice
+got about 54% of a core while the level chunks ran), and the same level
+chunks took twice the CPU of the work-tree run, so the CPU of a run rises
+with the machine's load. Converter, capture and power give the CPU seconds
+that they print, the deck benches the wall time from the run's command file
+to its log.
+
+========== ======== ======= ======= ==========================================
+bench      typical  slow    fast    note
+========== ======== ======= ======= ==========================================
+converter  5936     5227    5109    typical: search 2698, levels 2251, sine
+                                    987; slow: 2895, 2332; fast: 2796, 2314
+capture    626      703     618     CPU it prints (cpu_s)
+power      301      --      --      CPU of the core run (cpu_s)
+trim       273      204     212     wall, upper bound
+settle     83       120     81      wall, upper bound
+clkgen     47       53      50      wall, upper bound
+standby    18       18      16      wall, upper bound
+========== ======== ======= ======= ==========================================
+
 Failures
 --------
 
@@ -1091,7 +1115,7 @@ Capture bench: a level that fired in one deck and not in another
    spread (0.27 mV at slow for the order of the device lines).
    Fix: decisions that disagree within one finest step (0.5 mV) mark the
    band that holds the own threshold, whose middle is taken
-   (measure.capture.own_bracket); wider disorder still stops the bench.
+   (measure.search.bracket with a spread); wider disorder still stops the bench.
 
 Converter with the drawn comparator, the folded extraction and the new clkgen
    Result: static_levels 1, 1 and 0 LSB (typical, slow, fast), the sine

@@ -1,6 +1,7 @@
 """Coarse capture: the overdrive a coarse comparator needs for its k to be set."""
 
 from .adc import logic_level
+from .search import threshold_from_trials
 from .waves import MeasureError, falling_edges, rising_edges, value_at
 
 
@@ -32,37 +33,12 @@ def conversion_decisions(table, vdd, positive, negative, fired, decision, start=
     return decisions
 
 
-def own_bracket(trials, spread=0.0):
-    """(lower, upper) ends of the input range that holds the comparator's own threshold, from
-    (input, fired) pairs: the highest quiet and the lowest fired input.
-
-    Near its threshold the same input can fire in one deck and stay quiet in another, since
-    the decision then rests on the simulator's time steps. Quiet inputs above fired ones are
-    taken as that band when they lie no more than spread apart, and the band is returned in
-    order; further apart they are an error.
-    """
-    if not trials:
-        raise MeasureError("no trials")
-    quiet = [vin for vin, fired in trials if not fired]
-    fired = [vin for vin, fired in trials if fired]
-    if not quiet or not fired:
-        side = "above" if not fired else "below"
-        raise MeasureError(f"every trial fell {side} the threshold, which lies outside the probed window")
-    low, high = max(quiet), min(fired)
-    if high > low:
-        return low, high
-    if low - high > spread:
-        raise MeasureError(f"decisions out of order: fired at {high:.6g} V, quiet at {low:.6g} V")
-    return high, low
-
-
 def own_threshold(trials, resolution, spread=0.0):
     """Input at which the comparator itself fires, from (input, fired) pairs: the middle of
-    its bracket (own_bracket), no wider than resolution."""
-    lower, upper = own_bracket(trials, spread)
-    if upper - lower > resolution:
-        raise MeasureError(f"bracket of {1e3 * (upper - lower):.3f} mV is wider than {1e3 * resolution:.3f} mV")
-    return (lower + upper) / 2
+    the bracket between the highest quiet and the lowest fired input, no wider than resolution.
+    Near its threshold the same input can fire in one deck and stay quiet in another, so
+    disorder within spread marks the threshold's band (measure.search.bracket)."""
+    return threshold_from_trials(trials, resolution, spread)
 
 
 def capture_threshold(trials):

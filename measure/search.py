@@ -67,12 +67,14 @@ def sampled_trials(table, vdd, positive, negative, decision, start=0.0, comparat
     return trials
 
 
-def bracket(trials):
+def bracket(trials, spread=0.0):
     """(highest input that did not fire, lowest input that fired) over trials.
 
     Either end is None when no trial fell on that side. Decisions that do not
     order with the input (a fired trial below one that did not fire) are an
-    error, because then the comparator has no single threshold.
+    error, because then the comparator has no single threshold. With a spread,
+    such trials no more than spread apart are the band in which the decision
+    rests on the simulator's time steps, and that band is returned in order.
     """
     if not trials:
         raise MeasureError("no trials")
@@ -81,14 +83,16 @@ def bracket(trials):
     low = max(quiet) if quiet else None
     high = min(fired) if fired else None
     if low is not None and high is not None and high <= low:
-        raise MeasureError(f"decisions out of order: fired at {high:.6g} V, quiet at {low:.6g} V")
+        if spread <= 0 or low - high > spread:
+            raise MeasureError(f"decisions out of order: fired at {high:.6g} V, quiet at {low:.6g} V")
+        return high, low
     return low, high
 
 
-def threshold_from_trials(trials, resolution):
+def threshold_from_trials(trials, resolution, spread=0.0):
     """Threshold from a bisection's trials: the middle of its bracket, which
     must be no wider than resolution."""
-    low, high = bracket(trials)
+    low, high = bracket(trials, spread)
     if low is None or high is None:
         side = "above" if high is None else "below"
         raise MeasureError(f"every trial fell {side} the threshold, which lies outside the probed window")

@@ -1,7 +1,8 @@
 import pytest
 
 from measure.capture import (capture_brackets, capture_threshold, conversion_decisions, overdrive,
-                             own_bracket, own_threshold, worst_overdrive)
+                             own_threshold, worst_overdrive)
+from measure.search import bracket
 from measure.waves import MeasureError
 
 VDD = 1.2
@@ -108,27 +109,28 @@ def test_overdrive_fails_on_garbled_trials():
         overdrive([(0.0, False, False), (0.01, True, True)], 0.6e-3)
 
 
-def test_own_bracket_takes_a_repeated_level_that_disagrees():
+def test_bracket_takes_a_repeated_level_that_disagrees():
     # the same level fired once and stayed quiet once, 0.3 mV above a fired level
     trials = [(-0.2100, False), (-0.2003, True), (-0.2000, False), (-0.2000, True), (-0.1900, True)]
     for order in (trials, trials[::-1]):
-        assert own_bracket(order, 0.5e-3) == (pytest.approx(-0.2003), pytest.approx(-0.2))
+        assert bracket(order, 0.5e-3) == (pytest.approx(-0.2003), pytest.approx(-0.2))
         assert own_threshold(order, 0.8e-3, 0.5e-3) == pytest.approx(-0.20015)
-    assert own_bracket([(0.0, False), (0.0004, True)], 0.5e-3) == (pytest.approx(0.0), pytest.approx(0.0004))
+    assert bracket([(0.0, False), (0.0004, True)], 0.5e-3) == (pytest.approx(0.0), pytest.approx(0.0004))
     value, own, capture = overdrive([(vin, fired, fired and vin > -0.195) for vin, fired in trials], 0.8e-3,
                                     0.5e-3)
     assert (value, own, capture) == (pytest.approx(0.01015), pytest.approx(-0.20015), pytest.approx(-0.19))
 
 
-def test_own_bracket_refuses_disorder_beyond_its_spread():
+def test_bracket_refuses_disorder_beyond_its_spread():
     with pytest.raises(MeasureError):
-        own_bracket([(0.0, True), (0.0006, False), (0.01, True)], 0.5e-3)
+        bracket([(0.0, True), (0.0006, False), (0.01, True)], 0.5e-3)
     with pytest.raises(MeasureError):
-        own_bracket([(0.0, True), (0.0004, False)], 0.0)
+        bracket([(0.0, True), (0.0004, False)], 0.0)
+    assert bracket([(0.0, True), (0.01, True)], 0.5e-3) == (None, 0.0)
     with pytest.raises(MeasureError):
-        own_bracket([(0.0, True), (0.01, True)], 0.5e-3)
+        own_threshold([(0.0, True), (0.01, True)], 0.8e-3, 0.5e-3)
     with pytest.raises(MeasureError):
-        own_bracket([], 0.5e-3)
+        bracket([], 0.5e-3)
     # a disagreement band wider than the resolution leaves the threshold unresolved
     with pytest.raises(MeasureError):
         own_threshold([(0.0, True), (0.0005, False), (0.01, True)], 0.4e-3, 0.5e-3)

@@ -86,8 +86,9 @@ meet their rows with the circuits of this revision (`make crossed`,
 doc/design_notes.rst). The run took 12,818 s of CPU (214 CPU-minutes, user
 plus system time of `signoff run` and its children), under the 480-minute
 bound and just over the 200 CPU-minutes that two cores finish in CI's 120
-minutes. The converter is 75% of it (doc/design_notes.rst, CPU of each
-bench).
+minutes. CI's run of commit 39f0c23 took 326 CPU-minutes on a host loaded by
+other work. The converter is 75% of the work-tree run (doc/design_notes.rst,
+CPU of each bench).
 
 ## Use
 
